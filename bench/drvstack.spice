@@ -1,7 +1,7 @@
 * drvstack: driver stack headroom at the swing trough, operating point
 .param vdd=1.2
 .param drive=0.15
-.param trough=0.626
+.param trough=0.511
 .param crest={2*(vdd-0.056)-trough} $ mirror of the trough about the drain DC level, 56 mV under VDD
 .include bench/balun.spice
 

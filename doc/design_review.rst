@@ -49,7 +49,7 @@ Findings of the first review
      - serious, cim3
      - Budget summed in amplitude; baseband filter and code table kept low in -3fBB
      - chain cim3 at every corner and at ff, 85 C, 1.14 V
-     - Met: 38.6 dBc (ff_cold) to 41.7 dBc (ss_hot). CROSSING_RESULT
+     - Met: 38.6 dBc (ff_cold) to 41.7 dBc (ss_hot). At ff, 85 C, 1.14 V (``signoff sim signoff/elmtx.toml chain --corner ff_cold --at temp=85 --at vdd=1.14``): 41.7 dBc, with -2.72 dBm of output power
    * - R6
      - I_DC of 20 uA puts the diode near weak inversion; -44.6 dBc at ff_cold
      - serious, cim3
@@ -85,7 +85,7 @@ Findings of the first review
      - minor, CI time
      - Each bench states its minutes; chain time step set to 10 ps
      - one sign-off run with its fault on 8 cores
-     - 25 min wall and 149 CPU min. Chain accepted time points: 69185 (tt, 1256 s), 63520 (ss_hot, 1181 s), 71172 (ss_cold, 1347 s), 81579 (ff_cold, 1493 s). Gain about 15 CPU min a corner
+     - 25 min wall and 149 CPU min (29.5 min and 173 CPU min in a fresh clone through the CI script, with other runs on the machine). Chain accepted time points: 69185 (tt, 1256 s), 63520 (ss_hot, 1181 s), 71172 (ss_cold, 1347 s), 81579 (ff_cold, 1493 s). Gain about 15 CPU min a corner
    * - R12
      - LO leakage referred to full scale instead of the filtered tone
      - minor, lo_leakage
@@ -114,5 +114,6 @@ Cases of the second reading
 Runs not done
 -------------
 
-- The gain and chain benches were not run at the resistor-against-transistor crossings.
+- The gain bench was not run at any crossing, and the chain only at ff, 85 C, 1.14 V. Neither ran
+  with resistors and capacitors against the transistor corner.
 - The mixer and driver were not run with mismatch.

@@ -21,8 +21,10 @@ of cap_cmim to VDD on each side, with a current source that carries the 1.6 mA s
 the signal lines in antiphase. Note that the load geometry is the mixer's earlier 200 ohm base
 load. The mixer now has 4/2.58 um (185 ohm) and re-sized RL legs, and the benches were not changed.
 A small-signal run at each line's frequency sets the source current, so every amplitude below is
-the peak differential voltage at MOP-MON with the driver's input loading included. IBDRV is 50 uA
-with 200 kOhm in parallel, and DT1 and DT0 are driven through 1 kOhm.
+the peak differential voltage at MOP-MON with the driver's input loading included. IBDRV is 53 uA
+with 1 MOhm in parallel (the bias block's 1.07 copy of the reference), and DT1 and DT0 are driven
+through 1 kOhm. Some of the runs below were made while the benches still fed 50 uA with 200 kOhm,
+which gives the same 53.5 uA within 0.5%.
 
 | Bench | What it does | Window |
 |---|---|---|
@@ -34,8 +36,7 @@ In drvstack the whole 0.15 V peak is applied between the pair gates and their bi
 coupling loss), and the drains are forced to the trough that drvcw prints at ss_cold
 (rfp_min_a150) and to its mirror about the drain DC level. The probes are the PSP instance
 parameters `vds` and `vdss` (for example `@n.xdut.xm1.nsg13_lv_nmos[vdss]`). The deck's default
-trough is still 0.626 V, the ss_cold trough with the earlier 200 ohm balun, so it must be run with
-the current trough given by `--at trough=`.
+trough is the 0.511 V that drvcw prints at ss_cold with the 576 ohm balun.
 
 All runs below were made on the current design with `signoff sim signoff/elmtx.toml BENCH
 --corner CORNER`, one corner to each `--out` folder, and read from the printed figures.
