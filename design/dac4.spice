@@ -87,7 +87,7 @@ XU1b S1 VBP VDD VDD sg13_lv_pmos w=6u l=3u ng=1
 XU0a S0 VBP VDD VDD sg13_lv_pmos w=6u l=3u ng=1
 
 * STANDING SOURCES
-* five units on each output give the 40 uA that keeps the diode out of weak inversion
+* five units on each output give the 50 uA that keeps the diode out of weak inversion
 XUPa SP VBP VDD VDD sg13_lv_pmos w=6u l=3u ng=1
 XUPb SP VBP VDD VDD sg13_lv_pmos w=6u l=3u ng=1
 XUPc SP VBP VDD VDD sg13_lv_pmos w=6u l=3u ng=1

@@ -62,6 +62,8 @@ XMCP LEGCP SELC VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
 XMCN LEGCN SELC VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
 
 * LEG DECODE
+* Static gates at near-minimum size, because RL only changes between packets and the gates drive
+* nothing but the leg switches
 * SELA = NOR(RL1, RL0)
 XNA1 SELA RL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNA2 SELA RL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
