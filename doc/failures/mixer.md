@@ -65,7 +65,9 @@ largest step error of 1.06 dB at tt and 1.35 dB at ff_cold, against 1 dB. The RL
 3 dB at one and two mirror units, but each doubling of the units gives 5.5, 5.2 and 4.8 dB at tt.
 CW runs with ideal current sinks in place of the mirror outputs gave 1.94 times the converted
 current from four to eight units, where the mirror outputs gave 1.75, so the loss is in the output
-units near triode at the top code and not in the quads. At ff_cold the legs' PMOS switches are
+array and not in the quads. A trial with 50 um units (lower Vdsat, same density) and 340 ohm filter
+resistors gave the same 4.7 dB doubling, so thin headroom alone does not explain it; the array's
+drain capacitance and output conductance at the quad sources were not separated. At ff_cold the legs' PMOS switches are
 stronger, so the RL steps grow to 3.4 dB and the unit steps shrink to 1.7 dB. This is the first
-recorded attempt. The fix needs more drain headroom for the output units at the top code, or
-switch resistance that is a smaller part of each leg.
+recorded attempt. The next one should separate the array's drain capacitance from its output
+conductance at the quad sources, and make the switch resistance a smaller part of each leg.
