@@ -46,16 +46,21 @@ XRBN VDD MON VSS rppd w=4u l=2.58u b=0
 * 3 dB at one mirror unit and about half of a unit doubling at eight, with the fixed capacitance (the
 * driver input alone is 0.32 pF a side) included. Thermometer coded from RL: A for RL >= 1, B for
 * RL >= 2, C for RL = 3.
+* leg A, RL >= 1
+* The PMOS switches are a fifth to a quarter of each leg's resistance. A trial with double widths
+* lost 1 dB of top gain to their capacitance.
 XRAP LEGAP MOP VSS rppd w=4u l=2.06u b=0 $ 151 ohm and 52 ohm of switch
 XRAN LEGAN MON VSS rppd w=4u l=2.06u b=0
 XMAP LEGAP SELA VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 XMAN LEGAN SELA VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
 
+* leg B, RL >= 2
 XRBXP LEGBP MOP VSS rppd w=4u l=1.77u b=0 $ 132 ohm and 35 ohm of switch
 XRBXN LEGBN MON VSS rppd w=4u l=1.77u b=0
 XMBP LEGBP SELB VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
 XMBN LEGBN SELB VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12
 
+* leg C, RL = 3
 XRCP LEGCP MOP VSS rppd w=4u l=1.32u b=0 $ 103 ohm and 26 ohm of switch
 XRCN LEGCN MON VSS rppd w=4u l=1.32u b=0
 XMCP LEGCP SELC VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16
