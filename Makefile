@@ -3,7 +3,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all check test signoff typ corners mc runs codes gainbench core model datasheet clean
+.PHONY: all check test signoff typ corners mc runs crossings codes gainbench core model datasheet clean
 
 all: check
 
@@ -31,6 +31,15 @@ runs:
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
 	$(SIM) drvstack --corner ss_cold
 	for corner in tt ff_cold; do $(SIM) bbline --corner $$corner || exit 1; done
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at the range crossings that the sign-off corners leave out
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+JOBS ?= 8
+
+crossings:
+	signoff sim bench/crossings.toml bbdc divstart drvcw gain --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	signoff sim bench/crossings.toml divphase --corner $(CROSSINGS) --samples 0 --at flo=4.7e9,5.0e9 -j $(JOBS) --out build/crossings/divphase
 
 # GENERATED BENCH INPUTS
 codes:
