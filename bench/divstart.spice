@@ -27,6 +27,11 @@ IOQN oqn 0 0.8m
 Xdut vdd 0 lop lon ibdiv loip loin loqp loqn div2
 Xmix vdd 0 oip oin oqp oqn loip loin loqp loqn vdd vdd mop mon mixer
 
+* START-UP KICK
+* 2 uA for 200 ps into one master output tips the symmetric latch pair off its balanced
+* operating point, which the simulator would otherwise leave only on rounding.
+IKICK 0 xdut.mp PULSE(0 2u 0 10p 10p 200p 1)
+
 .control
 save v(loip) v(loin) v(loqp) v(loqn) v(flo_ghz)
 tran 4p 30n

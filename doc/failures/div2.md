@@ -40,9 +40,11 @@ to 10 um wide rppd, which stays within 46 to 54 ohm over the corners.
 ## Start-up on solver rounding
 
 A perfectly symmetric divider starts only from numerical rounding, about 1e-13 V, and took 2.0 ns
-at tt. That depends on the solver rather than on the circuit. We made one master load 0.2% long,
-which gives the operating point an offset of about 0.1 mV, and the divider now reaches full swing
-within 0.8 ns at every corner. A 1% skew cost 0.11 degrees of phase error, the 0.2% skew costs 0.02.
+at tt. That depends on the solver rather than on the circuit. The first fix made one master load
+0.2% long, which put a simulation aid into the product. The loads are equal again, and the start-up
+and phase benches instead inject 2 uA for 200 ps into one master output at t = 0. The divider then
+reaches full swing within 0.82 ns at tt, ss_hot and ss_cold and within 0.41 ns at ff_cold
+(`signoff sim signoff/elmtx.toml divstart --corner CORNER`).
 
 ## Phase bench reading noise
 
