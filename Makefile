@@ -23,8 +23,20 @@ typ:
 corners:
 	for corner in $(CORNERS); do $(SIM) chain --corner $$corner && $(SIM) gain --corner $$corner || exit 1; done
 
+# signoff prints no mean for a bench without a row, so the last step takes each figure's mean and
+# sigma from the sample logs.
 mc:
-	for corner in $(CORNERS); do $(SIM) bbdc --corner $$corner && $(SIM) divphase --corner $$corner || exit 1; done
+	rm -rf build/mc
+	for corner in $(CORNERS); do \
+	  $(SIM) bbdc --corner $$corner --out build/mc/bbdc_$$corner && \
+	  $(SIM) divphase --corner $$corner --out build/mc/divphase_$$corner && \
+	  $(SIM) iqgain --corner $$corner --samples 30 --out build/mc/iqgain_$$corner && \
+	  $(SIM) mixmc --corner $$corner --samples 16 --out build/mc/mixmc_$$corner || exit 1; \
+	done
+	@awk '/^[a-z_0-9]+ = [-+.0-9e]+$$/ { split(FILENAME, part, "/"); run = part[6]; sub(/_sample_[0-9]+$$/, "", run); \
+	  key = part[5] " " run " " $$1; n[key]++; sum[key] += $$3; square[key] += $$3 * $$3 } \
+	  END { for (key in n) if (n[key] > 1) printf "%s mean %.4g sigma %.4g samples %d\n", key, sum[key] / n[key], \
+	  sqrt((square[key] - sum[key] ^ 2 / n[key]) / (n[key] - 1)), n[key] }' build/mc/*/spec/*/*_sample_*/run.log | sort
 
 runs:
 	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner || exit 1; done

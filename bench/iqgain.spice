@@ -1,0 +1,88 @@
+iqgain: baseband I/Q gain error at the transconductor output, two DACs and the core into the mixer quads
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+RREF vdd iref 1meg
+XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XLDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=10u l=2u ng=5
+XLDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=10u l=2u ng=5
+
+* CLOCK
+* Low at the operating point, one edge for each code, then stopped while the filters settle
+VCK ck0 0 PWL(0 0 5n 0 5.05n {vdd} 355n {vdd} 355.05n 0 370n 0 370.05n {vdd})
+RCK ck0 ck 50
+
+* CODES
+* Both paths at 15, then both at 0. The bits change at 360 ns, between the clock edges.
+VD d0 0 PWL(0 {vdd} 360n {vdd} 360.05n 0)
+RDI3 d0 di3 50
+RDI2 d0 di2 50
+RDI1 d0 di1 50
+RDI0 d0 di0 50
+RDQ3 d0 dq3 50
+RDQ2 d0 dq2 50
+RDQ1 d0 dq1 50
+RDQ0 d0 dq0 50
+
+* TOP GAIN SETTING
+VMW mw 0 {vdd}
+RMW2 mw mw2 1k
+RMW1 mw mw1 1k
+RMW0 mw mw0 1k
+
+* DEVICES UNDER TEST
+XDACI vdd 0 ck di3 di2 di1 di0 vbp iip iin dac4
+XDACQ vdd 0 ck dq3 dq2 dq1 dq0 vbp iqp iqn dac4
+XCORE vdd 0 iip iin iqp iqn oip oin oqp oqn mw2 mw1 mw0 bbcore
+XWIIP iip 0 cparasitic c=15f
+XWIIN iin 0 cparasitic c=15f
+XWIQP iqp 0 cparasitic c=15f
+XWIQN iqn 0 cparasitic c=15f
+
+* MIXER LOAD
+* The quads sit on the transconductor drains with the LO at rest, at the top load setting.
+* The sense sources read the current into each drain.
+VSIP qip oip 0
+VSIN qin oin 0
+VSQP qqp oqp 0
+VSQN qqn oqn 0
+XWOIP qip 0 cparasitic c=15f
+XWOIN qin 0 cparasitic c=15f
+XWOQP qqp 0 cparasitic c=15f
+XWOQN qqn 0 cparasitic c=15f
+VLO lo 0 {vdd}
+RLOIP lo loip 50
+RLOIN lo loin 50
+RLOQP lo loqp 50
+RLOQN lo loqn 50
+VRL rl 0 0
+RRL1 rl rl1 1k
+RRL0 rl rl0 1k
+XMIX vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 mop mon mixer
+
+.control
+save i(vsip) i(vsin) i(vsqp) i(vsqn)
+tran 10n 720n
+
+* SETTLED CURRENTS
+meas tran ipa avg i(vsip) from=300n to=350n
+meas tran ina avg i(vsin) from=300n to=350n
+meas tran qpa avg i(vsqp) from=300n to=350n
+meas tran qna avg i(vsqn) from=300n to=350n
+meas tran ipb avg i(vsip) from=670n to=720n
+meas tran inb avg i(vsin) from=670n to=720n
+meas tran qpb avg i(vsqp) from=670n to=720n
+meas tran qnb avg i(vsqn) from=670n to=720n
+
+* SWING OF EACH PATH
+* The differential current moves from code 15 to code 0, so each swing is close to 2.4 mA and
+* the offsets of both codes drop out.
+let swing_i_ma = 1000*((ipa-ina)-(ipb-inb))
+let swing_q_ma = 1000*((qpa-qna)-(qpb-qnb))
+let iq_gain_error_pct = 100*(swing_q_ma/swing_i_ma - 1)
+print swing_i_ma swing_q_ma
+print iq_gain_error_pct
+.endc
+
+.end
