@@ -106,7 +106,9 @@ We read these results as follows.
   divider alone, at ss_hot and ss_cold.
 - The means are small against the sigmas. In the runs with a step in one path the other path's quad
   current moves by about 0.25% of the step (1.3 to 1.4 uA in the tt sample logs), through the output
-  swing at the quads. That coupling is part of every figure above.
+  swing at the quads. That coupling is part of every figure above. Without mismatch
+  (`signoff sim signoff/elmtx.toml mixmc --corner tt`) it leaves -0.008% of gain error and
+  -0.004 degrees of phase error, and the LO line is 105 dB under the wanted line.
 - lo_feedthrough_ua is a magnitude, so its mean and sigma describe a one-sided spread. The model
   should draw lo_offset_i_ua and lo_offset_q_ua and add them to the baseband offsets.
 
