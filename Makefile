@@ -31,6 +31,7 @@ mc:
 	  $(SIM) bbdc --corner $$corner --out build/mc/bbdc_$$corner && \
 	  $(SIM) divphase --corner $$corner --out build/mc/divphase_$$corner && \
 	  $(SIM) iqgain --corner $$corner --samples 30 --out build/mc/iqgain_$$corner && \
+	  $(SIM) bbac --corner $$corner --samples 30 --out build/mc/bbac_$$corner && \
 	  $(SIM) mixmc --corner $$corner --samples 16 --out build/mc/mixmc_$$corner || exit 1; \
 	done
 	@awk '/^[a-z_0-9]+ = [-+.0-9e]+$$/ { split(FILENAME, part, "/"); run = part[6]; sub(/_sample_[0-9]+$$/, "", run); \
