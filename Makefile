@@ -3,7 +3,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: all check test signoff typ corners mc runs codes gainbench core model datasheet clean
+.PHONY: all check test signoff typ corners mc runs codes gainbench layout core png model datasheet clean
 
 all: check
 
@@ -39,8 +39,23 @@ codes:
 gainbench:
 	$(PYTHON) tools/gaintable.py
 
+# DRAWN CORE
+LAYOUT := build/bbcore/bbcore.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -f $(LAYOUT)
+	$(MAGIC) layout/bbcore.tcl < /dev/null
+	test -s $(LAYOUT)
+
+core: layout
+	signoff run signoff/bbcore.toml
+
+png: layout
+	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png
+
 # NOT BUILT YET
-core model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

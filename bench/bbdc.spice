@@ -1,5 +1,12 @@
 bbdc: baseband differential DC error, two DACs and the core into the mixer quads
 
+* SOURCE AND LOAD BLOCKS
+* Included for the core's own configuration, which lists bbcore alone. Where a configuration
+* lists these blocks, its own copies replace them.
+.include $ROOT/design/bias.spice
+.include $ROOT/design/dac4.spice
+.include $ROOT/design/mixer.spice
+
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF vdd iref 50u

@@ -11,11 +11,13 @@ XMD IN IN VSS VSS sg13_lv_nmos w=34u l=2.8u ng=4
 * start-up transient is left in a window that opens 100 ns after start-up.
 * A slower filter passed less of the code table's own -3fBB line, but its transient leaked
 * into every line of that window.
+* Each capacitor is two equal units, so the drawn core can place them about a common centre.
 XR1 IN F1 VSS rsil w=2u l=143u b=0 $ 500 ohm
-XC1 F1 VSS cap_cmim w=14u l=14u $ 0.29 pF
+XC1A F1 VSS cap_cmim w=9.89u l=9.89u $ with XC1B 0.29 pF
+XC1B F1 VSS cap_cmim w=9.89u l=9.89u
 XR2 F1 F2 VSS rsil w=2u l=143u b=0 $ 500 ohm
-XC2 F2 VSS cap_cmim w=21.6u l=21.6u $ 0.7 pF beside about 6 pF of array gates
-XCW1 F2 VSS cparasitic c=10f $ gate bus along the array
+XC2A F2 VSS cap_cmim w=15.26u l=15.26u $ with XC2B 0.7 pF beside about 6 pF of array gates
+XC2B F2 VSS cap_cmim w=15.26u l=15.26u
 
 * GAIN CODE INVERTERS
 * minimum size, the gain pins are static
