@@ -417,7 +417,6 @@ set core_x1 $array_width
 set bands [list n p 0 1 2 3]
 set y 0.0
 set stack_bottom $y
-set all_terminals {}
 foreach band $bands {
     if {$band in {n p}} {
         set items $switch_items($band)
@@ -452,7 +451,7 @@ set stack_top $y
 
 # TRUNK FIELDS
 # The I nets have their trunks left of the array, the Q nets right of it, in mirrored order.
-# VSS is outermost on both sides, where the capacitors' bottom plates reach it.
+# VSS is outermost on both sides, where the capacitors' bottom plate bar ends.
 set per_path {F1 F2 IN OUT GF GA GB GC G0B G1B G2B}
 set left_nets [list VSS]
 foreach path {IP IN} {
@@ -481,7 +480,6 @@ foreach net $right_nets {
 # Both rsil of each path stand beside the trunk field; their ends reach tracks above and below
 # the band stack, clear of the band channels.
 set res_gap 2.0
-set res_pitch [expr {[cell_width $rsil_cell] + $res_gap}]
 foreach side {left right} paths_here {{IP IN} {QN QP}} {
     set items {}
     foreach path $paths_here {
@@ -491,11 +489,9 @@ foreach side {left right} paths_here {{IP IN} {QN QP}} {
     set width [items_width $items $res_gap]
     if {$side eq "left"} {
         set x [expr {$left_edge - 4.0 - $width}]
-        set res_x($side) $x
     } else {
         set items [lreverse $items]
         set x [expr {$right_edge + 4.0}]
-        set res_x($side) [expr {$x + $width}]
     }
     set y0 [expr {($stack_bottom + $stack_top - [cell_height $rsil_cell]) / 2.0}]
     lassign [row $x $y0 $res_gap $items] x_end terminals
