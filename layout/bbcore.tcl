@@ -168,9 +168,18 @@ proc channel_height {count} {
     return [expr {$count * $track_pitch + 2 * $channel_gap}]
 }
 
-proc draw_channel {terminals dir base} {
+# Track slots: the given order first, empty where a net is absent, then the other nets
+proc track_slots {nets order} {
+    set slots $order
+    foreach net $nets {
+        if {$net ni $slots} {lappend slots $net}
+    }
+    return $slots
+}
+
+proc draw_channel {terminals dir base {order {}}} {
     global track_pitch track_w stub_w via_w channel_gap tracks
-    set nets [channel_nets $terminals $dir]
+    set nets [track_slots [channel_nets $terminals $dir] $order]
     set sign [expr {$dir eq "up" ? 1 : -1}]
     set index 0
     foreach net $nets {
@@ -196,7 +205,9 @@ proc draw_channel {terminals dir base} {
         set xmax($net) [expr {max($xmax($net), $x)}]
     }
     foreach net $nets {
-        lappend tracks($net) [list $xmin($net) $xmax($net) $y($net)]
+        if {$xmin($net) < 1e9} {
+            lappend tracks($net) [list $xmin($net) $xmax($net) $y($net)]
+        }
     }
 }
 
@@ -409,6 +420,11 @@ proc items_width {items gap} {
     return $width
 }
 
+# In the array's drain channels an empty slot follows every output track, so no output runs
+# beside another output or beside VSS, and the four outputs see alike loads. Another keeps the
+# inputs off the VSS track, which runs the full width of the row.
+set array_drain_order {OUT_IP - OUT_QP -- OUT_IN --- OUT_QN ---- IN_IP IN_QP IN_IN IN_QN ----- VSS}
+
 # BAND STACK
 # Rows from the bottom: nmos switches, pmos switches in their well, four array rows. Each row
 # sits on its diffusion channel and tap strip and carries its gate channel above.
@@ -432,7 +448,8 @@ foreach band $bands {
         set tap_net VSS
         set tap_type psubdiffcont
     }
-    set down_nets [lsort -unique [concat [row_nets $items down] $tap_net]]
+    set order [expr {$band in {n p} ? {} : $array_drain_order}]
+    set down_nets [track_slots [lsort -unique [concat [row_nets $items down] $tap_net]] $order]
     set down_base [expr {$y + [channel_height [llength $down_nets]]}]
     set tap_y [expr {$down_base + 0.2}]
     set dev_y [expr {$tap_y + 2.0}]
@@ -442,7 +459,7 @@ foreach band $bands {
     if {$band eq "p"} {
         rect nwell [expr {$x - 2.0 - $gap}] [expr {$tap_y - 0.6}] [expr {$x_end + 1.0}] [expr {$dev_top + 0.6}]
     }
-    draw_channel $terminals down $down_base
+    draw_channel $terminals down $down_base $order
     set up_base [expr {$dev_top + 0.3}]
     draw_channel $terminals up $up_base
     set y [expr {$up_base + [channel_height [llength [channel_nets $terminals up]]]}]

@@ -11,7 +11,7 @@ compares it with the flat layout.
 
 ## Floorplan
 
-The core is 265.4 um wide and 282.9 um high. From the bottom up it holds:
+The core is 265.4 um wide and 305.3 um high. From the bottom up it holds:
 
 - the capacitor row, with its Metal5 VSS bar below and one Metal5 line per filter net above
 - the nmos switch row (inverters, transmission gates, pull-downs of all four paths)
@@ -22,7 +22,10 @@ The resistors stand in two columns at the sides, I on the left and Q on the righ
 column and the array is a field of Metal4 trunks, one per net, with the I nets on the left and
 the Q nets on the right in mirrored order. Every device row has a channel below it for its
 diffusion stripes and one above it for its gates, with one Metal3 track per net. Metal2 stubs
-drop from the terminals onto the tracks, and each track runs out to its net's trunk.
+drop from the terminals onto the tracks, and each track runs out to its net's trunk. In the
+array's drain channels the four output tracks come first, each followed by an empty slot, then
+the four input tracks, another empty slot and VSS, so no output runs beside another output or
+beside the full-width VSS track.
 
 ## Mirror array
 
@@ -79,33 +82,34 @@ All pins are labelled on Metal4, at the top end of the net's trunk.
 
 ## Results
 
-All figures below come from `make core` (the sign-off of signoff/bbcore.toml) on this layout.
+The figures in the two tables come from `make core` (the sign-off of signoff/bbcore.toml) on this
+layout.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | 128 devices and 13 ports match |
-| Area | 75,079 um2 |
-| Wiring capacitance, Magic, capacitance only | 3713 fF over all nets |
+| Area | 81,024 um2 |
+| Wiring capacitance, Magic, capacitance only | 3626 fF over all nets |
 | Planted fault (one I+ output gate on the Q+ filter) | caught by LVS |
-| core_dc_error, 3 sigma of 30 samples | met at tt, ss_hot and ff_cold, worst +2.42% (ff_cold) |
-| Wall time of `make core` | 6 min 17 s pinned to two cores (12.2 CPU min) |
+| core_dc_error, 3 sigma of 30 samples | met at tt, ss_hot and ff_cold, worst -2.08% (ff_cold) |
+| Wall time of `make core` | 5 min 43 s pinned to two cores (11.1 CPU min) |
 
 | Corner | Low (mean - 3 sigma) | High (mean + 3 sigma) |
 |---|---|---|
-| tt | -1.57 % | +1.86 % |
-| ss_hot | -1.19 % | +1.43 % |
-| ff_cold | -2.07 % | +2.42 % |
+| tt | -1.61 % | +1.50 % |
+| ss_hot | -1.33 % | +1.20 % |
+| ff_cold | -2.08 % | +1.93 % |
 
 The limit is 3%. Each run simulates the extracted core with the schematics of bias, dac4 and the
 mixer (bench/bbdc.spice). With no mismatch the extracted core gives -4e-6% at tt
 (`signoff sim signoff/bbcore.toml bbdc --corner tt --samples 0`), so the layout adds no offset
 that the extraction can see, and the spread is the devices' mismatch. The same bench inside elmtx
-(`signoff sim signoff/elmtx.toml bbdc --corner tt`) reads -1.57% / +1.86% on the extracted core,
+(`signoff sim signoff/elmtx.toml bbdc --corner tt`) reads -1.61% / +1.50% on the extracted core,
 where the schematic core had read -1.19% / +1.14% in the last sign-off of elmtx. Thirty samples
 place a 3-sigma figure only roughly, so we ran 300 at tt
-(`signoff sim signoff/bbcore.toml bbdc --corner tt --samples 300`, 24 min on two cores). They
-give -1.48% / +1.47%, with a sigma of 0.38% for each of error_i and error_q.
+(`signoff sim signoff/bbcore.toml bbdc --corner tt --samples 300`, 18 min on two cores). They
+give -1.54% / +1.50%, with a sigma of 0.40% for error_i and 0.39% for error_q.
 
 ## Wiring capacitance
 
@@ -116,21 +120,21 @@ the part to ground.
 
 | Net | Total | To VSS |
 |---|---|---|
-| F1 | 34 to 37 | 17 to 27 |
-| F2 | 102 to 110 | 29 to 35 |
-| GF | 100 to 111 | 25 to 29 |
-| GA | 107 to 118 | 28 to 29 |
-| GB | 145 to 156 | 41 |
-| GC | 247 to 260 | 75 to 78 |
-| I inputs (IIP..IQN) | 83 to 111 | 38 to 53 |
-| Outputs (OIP..OQN) | 200 to 233 | 36 to 104 |
+| F1 | 35 to 38 | 18 to 28 |
+| F2 | 106 to 114 | 30 to 36 |
+| GF | 103 to 116 | 25 to 29 |
+| GA | 112 to 124 | 28 to 29 |
+| GB | 149 to 161 | 41 to 42 |
+| GC | 251 to 263 | 76 to 79 |
+| Inputs (IIP, IIN, IQP, IQN) | 88 to 109 | 41 to 57 |
+| Outputs (OIP, OIN, OQP, OQN) | 146 to 151 | 44 to 53 |
 
 At the top gain setting F2 and the four gate buses are one node, so the filter's second
-capacitor gains between about 0.2 pF (ground part) and 0.7 pF (all coupling) beside its 0.7 pF
+capacitor gains between about 0.2 pF (ground part) and 0.75 pF (all coupling) beside its 0.7 pF
 and about 6 pF of gates. The schematic had estimated 10 fF. The largest share is on GC, whose
-tracks run the length of all four array rows. The OQP output carries more capacitance to VSS
-than the other three outputs (104 fF against 36 to 41 fF), which we have not traced yet. The
-chain benches of elmtx now simulate this extracted netlist.
+tracks run the length of all four array rows. The Q inputs carry about 15 fF more to VSS than
+the I inputs, which is small beside the diode gate on the same node. The chain benches of elmtx
+now simulate this extracted netlist.
 
 ## Changing a size
 

@@ -30,3 +30,12 @@ Coordinates were first snapped to 10 nm. A 0.2 um stub centred on a stripe at an
 The capacitor top plates drop from TopMetal1 to Metal4 through TopVia1. The first TopMetal1 strap
 was 2 um wide and ended at the centre of a 1.8 um TopVia1 region, well short of the 0.42 um
 enclosure (TV1.d). Every TopVia1 now sits in 3 um squares of TopMetal1 and Metal5.
+
+## One output loaded more than the others
+
+The drain channels first stacked their tracks in name order, which put OUT_QP beside the VSS
+track that runs the full width of every array row. The extraction gave OQP 104 fF to VSS against
+36 to 41 fF for the other three outputs, and put the two Q outputs side by side. The outputs are
+the mixer quads' common sources, where an unequal load can unbalance the paths at the LO rate. The
+array's drain channels now give each output track an empty slot after it, then hold the inputs,
+one more empty slot and VSS. The four outputs then read 146 to 151 fF in all and 44 to 53 fF to VSS.
