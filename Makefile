@@ -18,15 +18,15 @@ signoff: layout
 	signoff run signoff/bbcore.toml
 
 # DESIGN RUNS
-typ:
+typ: layout
 	$(SIM) chain --corner tt
 
-corners:
+corners: layout
 	for corner in $(CORNERS); do $(SIM) chain --corner $$corner && $(SIM) gain --corner $$corner || exit 1; done
 
 # signoff prints no mean for a bench without a row, so the last step takes each figure's mean and
 # sigma from the sample logs.
-mc:
+mc: layout
 	rm -rf build/mc
 	for corner in $(CORNERS); do \
 	  $(SIM) bbdc --corner $$corner --out build/mc/bbdc_$$corner && \
@@ -40,7 +40,7 @@ mc:
 	  END { for (key in n) if (n[key] > 1) printf "%s mean %.4g sigma %.4g samples %d\n", key, sum[key] / n[key], \
 	  sqrt((square[key] - sum[key] ^ 2 / n[key]) / (n[key] - 1)), n[key] }' build/mc/*/spec/*/*_sample_*/run.log | sort
 
-runs:
+runs: layout
 	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner || exit 1; done
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
 	$(SIM) drvstack --corner ss_cold
@@ -51,7 +51,7 @@ runs:
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
 JOBS ?= 8
 
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml bbdc divstart drvcw gain --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
 	signoff sim bench/crossings.toml divphase --corner $(CROSSINGS) --samples 0 --at flo=4.7e9,5.0e9 -j $(JOBS) --out build/crossings/divphase
 
