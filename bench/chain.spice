@@ -2,7 +2,8 @@ elmtx chain: 4 MHz single-sideband tone at the top gain setting
 .include ../design/elmtx.spice
 .include balun.spice
 .include codes.spice
-.param flo=4.88e9
+.param flo=4.8e9
+.csparam flo={flo}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -32,12 +33,21 @@ VDT dtraw 0 {vdd}
 RDT1 dtraw dt1 1k
 RDT0 dtraw dt0 1k
 
+IKICK 0 xdut.xdiv.mp PULSE(0 2u 0 10p 10p 200p 1) $ start-up kick, off the divider's balanced point
 XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn elmtx
 XBALUN rfp rfn out balun
 RLOAD out 0 100
 
 .control
-save v(out) v(vdd) i(vdd) v(xdut.mop) v(xdut.mon) v(xdut.xdrv.inp) v(xdut.xdrv.inn)
+save v(out) v(vdd) i(vdd) v(xdut.mop) v(xdut.mon) v(xdut.xdrv.inp) v(xdut.xdrv.inn) v(rfp) v(rfn)
+save v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn)
+save @n.xdut.xcore.xip.xmo0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xin.xmo0.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xqp.xmo0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqn.xmo0.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm5.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrv.xm2.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm2.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrv.xm3.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm3.nsg13_lv_nmos[vdss]
+save @n.xdut.xdrv.xm4.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm4.nsg13_lv_nmos[vdss]
 tran 10p 350n
 
 * supply power and the mixer's headroom over the window
@@ -54,10 +64,54 @@ let drive = v(xdut.xdrv.inp) - v(xdut.xdrv.inn)
 meas tran drive_pp pp drive from=100n to=350n
 let driver_input_vpk = drive_pp / 2
 print pdc_mw mixer_drop_max_v driver_input_vpk
+
+* output arrays, least vds - vdsat of a unit over the window
+let array_ip = v(xdut.oip) - @n.xdut.xcore.xip.xmo0.nsg13_lv_nmos[vdss]
+let array_in = v(xdut.oin) - @n.xdut.xcore.xin.xmo0.nsg13_lv_nmos[vdss]
+let array_qp = v(xdut.oqp) - @n.xdut.xcore.xqp.xmo0.nsg13_lv_nmos[vdss]
+let array_qn = v(xdut.oqn) - @n.xdut.xcore.xqn.xmo0.nsg13_lv_nmos[vdss]
+meas tran array_ip_min min array_ip from=100n to=350n
+meas tran array_in_min min array_in from=100n to=350n
+meas tran array_qp_min min array_qp from=100n to=350n
+meas tran array_qn_min min array_qn from=100n to=350n
+let array_margin_v = array_ip_min
+foreach path in_min qp_min qn_min
+  if array_$path < array_margin_v
+    let array_margin_v = array_$path
+  end
+end
+
+* driver stack, least vds - vdsat of each device over the window
+let tail = @n.xdut.xdrv.xm5.nsg13_lv_nmos[vds] - @n.xdut.xdrv.xm5.nsg13_lv_nmos[vdss]
+let pair_p = @n.xdut.xdrv.xm1.nsg13_lv_nmos[vds] - @n.xdut.xdrv.xm1.nsg13_lv_nmos[vdss]
+let pair_n = @n.xdut.xdrv.xm2.nsg13_lv_nmos[vds] - @n.xdut.xdrv.xm2.nsg13_lv_nmos[vdss]
+let cascode_p = @n.xdut.xdrv.xm3.nsg13_lv_nmos[vds] - @n.xdut.xdrv.xm3.nsg13_lv_nmos[vdss]
+let cascode_n = @n.xdut.xdrv.xm4.nsg13_lv_nmos[vds] - @n.xdut.xdrv.xm4.nsg13_lv_nmos[vdss]
+meas tran stack_tail_margin_v min tail from=100n to=350n
+meas tran pair_p_min min pair_p from=100n to=350n
+meas tran pair_n_min min pair_n from=100n to=350n
+meas tran cascode_p_min min cascode_p from=100n to=350n
+meas tran cascode_n_min min cascode_n from=100n to=350n
+meas tran rfp_min min v(rfp) from=100n to=350n
+meas tran rfn_min min v(rfn) from=100n to=350n
+let stack_pair_margin_v = pair_p_min
+if pair_n_min < stack_pair_margin_v
+  let stack_pair_margin_v = pair_n_min
+end
+let stack_cascode_margin_v = cascode_p_min
+if cascode_n_min < stack_cascode_margin_v
+  let stack_cascode_margin_v = cascode_n_min
+end
+let driver_trough_v = rfp_min
+if rfn_min < driver_trough_v
+  let driver_trough_v = rfn_min
+end
+print array_margin_v driver_trough_v stack_tail_margin_v stack_pair_margin_v stack_cascode_margin_v
 rusage all
 linearize v(out)
+let lo_hz = 0 * v(out) + flo
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt v(out)
+wrdata chain.txt v(out) lo_hz
 .endc
 .end

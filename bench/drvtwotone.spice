@@ -16,14 +16,14 @@ RDT0 vdt0 dt0 1k
 * MIXER OUTPUT NETWORK
 * Norton form of each mixer side: its load to VDD and the quad current, which carries the wanted
 * line (fLO+fBB) and the 3fLO-fBB line in antiphase between the sides.
-XRLP vmix mop 0 rppd w=4u l=2.8u b=0
-XRLN vmix mon 0 rppd w=4u l=2.8u b=0
+XRLP vmix mop 0 rppd w=4u l=2.58u b=0
+XRLN vmix mon 0 rppd w=4u l=2.58u b=0
 XCLP vmix mop cap_cmim w=14.6u l=14.6u
 XCLN vmix mon cap_cmim w=14.6u l=14.6u
-ISP mop 0 dc 1.6m sin(1.6m {wanted} 2.444g 0 0 0)
-ISN mon 0 dc 1.6m sin(1.6m {wanted} 2.444g 0 0 180)
-ISP3 mop 0 dc 0 sin(0 {spur} 7.316g 0 0 0)
-ISN3 mon 0 dc 0 sin(0 {spur} 7.316g 0 0 180)
+ISP mop 0 dc 1.6m sin(1.6m {wanted} 2.404g 0 0 0)
+ISN mon 0 dc 1.6m sin(1.6m {wanted} 2.404g 0 0 180)
+ISP3 mop 0 dc 0 sin(0 {spur} 7.196g 0 0 0)
+ISN3 mon 0 dc 0 sin(0 {spur} 7.196g 0 0 180)
 ITEST mop mon dc 0 ac 1
 
 * DRIVER AND LOAD
@@ -37,11 +37,11 @@ save v(mop) v(mon) v(out)
 * SOURCE CALIBRATION
 * Each line is set at MOP-MON from a small-signal run: the wanted line at 0.15 V peak differential
 * and the 3fLO-fBB line 20 dB below it.
-ac lin 1 2.444g 2.444g
+ac lin 1 2.404g 2.404g
 let transfer = mag(v(mop)-v(mon))
 let drive_wanted = 0.15/transfer
 set drive_wanted = "$&drive_wanted"
-ac lin 1 7.316g 7.316g
+ac lin 1 7.196g 7.196g
 let transfer = mag(v(mop)-v(mon))
 let drive_spur = 0.015/transfer
 set drive_spur = "$&drive_spur"
@@ -59,9 +59,9 @@ foreach code 3 2 1
   tran 2p 280n 30n 4p
   linearize v(mop) v(mon) v(out)
   let vin = v(mop)-v(mon)
-  let phase_wanted = 2*pi*2.444e9*time
-  let phase_spur = 2*pi*7.316e9*time
-  let phase_product = 2*pi*2.428e9*time
+  let phase_wanted = 2*pi*2.404e9*time
+  let phase_spur = 2*pi*7.196e9*time
+  let phase_product = 2*pi*2.388e9*time
   let in_wanted = sqrt(mean(vin*cos(phase_wanted))^2 + mean(vin*sin(phase_wanted))^2)
   let in_spur = sqrt(mean(vin*cos(phase_spur))^2 + mean(vin*sin(phase_spur))^2)
   let out_wanted = sqrt(mean(v(out)*cos(phase_wanted))^2 + mean(v(out)*sin(phase_wanted))^2)

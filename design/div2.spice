@@ -22,9 +22,7 @@ XMTM2 MP SP MST VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ steers the latch current fu
 XMHM1 MN MP MSH VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ regenerates about 500 times an output period
 XMHM2 MP MN MSH VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ regenerates about 500 times an output period
 XRMP VDD MP VSS rppd w=2u l=6u b=0 $ 840 ohm, area for matching
-* MN's load is 0.2% long. The balanced operating point then carries a defined offset of about
-* 0.1 mV, so start-up never waits on solver rounding. Mismatch on silicon is far larger.
-XRMN VDD MN VSS rppd w=2u l=6.012u b=0 $ 840 ohm, area for matching
+XRMN VDD MN VSS rppd w=2u l=6u b=0 $ 840 ohm, area for matching
 XCWMP MP VSS cparasitic c=5f $ route to slave and I buffer
 XCWMN MN VSS cparasitic c=5f $ route to slave and I buffer
 

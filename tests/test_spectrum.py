@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import spectrum  # noqa: E402
 
-FLO = 4.88e9
+FLO = 4.8e9
 CARRIER = FLO / 2
 STEP = 10e-12
 
@@ -95,6 +95,21 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_missing_file_fails_the_command(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["spectrum.py", "chain"]) == 1
+
+
+def test_command_reads_the_lo_from_the_file(tmp_path, monkeypatch, capsys):
+    columns = output({CARRIER + 4e6: 0.2, CARRIER - 12e6: 0.002})
+    columns["lo_hz"] = np.full(len(columns["time"]), FLO)
+    write(tmp_path / "chain.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["spectrum.py", "chain"]) == 0
+    assert "cim3_dbc = 40.0000" in capsys.readouterr().out
+
+
+def test_command_without_the_lo_column_fails(tmp_path, monkeypatch):
+    write(tmp_path / "chain.txt", output({CARRIER + 4e6: 0.2}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert spectrum.main(["spectrum.py", "chain"]) == 1
 

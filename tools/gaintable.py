@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 PINS = ["mw2", "mw1", "mw0", "rl1", "rl0", "dt1", "dt0"]
-FLO = 4.88e9
+FLO = 4.8e9
 CARRIER_PERIODS = 24
 SETTLE_S = 10e-9
 
@@ -48,6 +48,7 @@ def deck(table):
         ".include ../design/elmtx.spice",
         ".include balun.spice",
         f".param flo={FLO:g}",
+        ".csparam carrier={flo/2}",
         "",
         "* SUPPLY AND REFERENCE",
         "VDD vdd 0 {vdd}",
@@ -79,6 +80,7 @@ def deck(table):
         "* that the first clock edge loads, and the slow baseband filter needs no settling time.",
         ".ic " + " ".join(f"v(xdut.{dac}.xf{bit}.sa)={'0' if high else '{vdd}'}"
                           for dac, code in (("xdaci", 14), ("xdacq", 8)) for bit, high in ((b, code >> b & 1) for b in (3, 2, 1, 0))),
+        "IKICK 0 xdut.xdiv.mp PULSE(0 2u 0 10p 10p 200p 1) $ start-up kick, off the divider's balanced point",
         "XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn elmtx",
         "XBALUN rfp rfn out balun",
         "RLOAD out 0 100",
@@ -99,8 +101,8 @@ def deck(table):
             "let middle = (mop_dc + mon_dc) / 2",
             f"set mixer{number} = \"$&middle\"",
             "linearize v(out)",
-            f"let inphase = mean(v(out) * cos(2 * pi * {FLO / 2:g} * time))",
-            f"let quadrature = mean(v(out) * sin(2 * pi * {FLO / 2:g} * time))",
+            "let inphase = mean(v(out) * cos(2 * pi * carrier * time))",
+            "let quadrature = mean(v(out) * sin(2 * pi * carrier * time))",
             "let level = 20 * log10(2 * sqrt(inphase^2 + quadrature^2))",
             f"set gain{number} = \"$&level\"",
             "destroy all",

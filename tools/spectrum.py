@@ -120,7 +120,9 @@ def main(argv):
     try:
         columns = read_wrdata(folder / f"{name}.txt")
         if name == "chain":
-            figures = chain_figures(columns, float(os.environ.get("SIGNOFF_FLO", "4.88e9")))
+            if "lo_hz" not in columns:
+                raise BadWaveform("the chain file needs the column lo_hz, the deck's LO frequency")
+            figures = chain_figures(columns, float(columns["lo_hz"][0]))
         else:
             figures = baseband_figures(columns)
     except BadWaveform as error:
