@@ -28,7 +28,7 @@ L1 VDD loadp 8n
 R1 loadp RFP 12.3 $ Q of 10 at 2.44 GHz
 L2 VDD loadn 8n
 R2 loadn RFN 12.3 $ Q of 10 at 2.44 GHz
-XC3 RFP RFN cap_cmim w=7.5u l=7.5u $ trims the tank with the cascode drains, peak at 2.44 to 2.49 GHz
+XC3 RFP RFN cap_cmim w=8u l=8u $ trims the tank with the cascode drains onto the band centre
 XCW4 RFP VSS cparasitic c=30f
 XCW5 RFN VSS cparasitic c=30f
 

@@ -5,7 +5,7 @@
 * 38 uA divider holds the switch gates at 0.94 VDD, so the quad sources stay above 0.35 V at the LO
 * crossings at ss_cold and the transconductors keep their vds
 XRBT VDD VLOB VSS rhigh w=1u l=1.6u b=0 $ about 2.5 kOhm
-XRBB VLOB VSS VSS rhigh w=1u l=18u b=0 $ about 27 kOhm
+XRBB VLOB VSS VSS rhigh w=1u l=30u b=0 $ about 45 kOhm
 XCB VLOB VSS cap_cmim w=30u l=30u $ 1.35 pF holds VLOB against the LO kick-back
 * 20 kOhm gate feeds, 12 ns with the coupling caps, far below the LO
 XRGIP VLOB GIP VSS rppd w=0.5u l=38u b=0
@@ -34,6 +34,15 @@ XMQ1 MOP GQN OQP VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ2 MON GQP OQP VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ3 MOP GQP OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ4 MON GQN OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
+
+* COMMON-SOURCE CAPACITORS
+* The quad sources follow the higher LO gate and dip at each crossing, 0.12 V at 2fLO at the top
+* code. 1 pF holds each node within about 35 mV, which keeps the array's drain up and sharpens the
+* switching. The array's own 0.14 pF of drain is too little.
+XCSIP OIP VSS cap_cmim w=26u l=26u
+XCSIN OIN VSS cap_cmim w=26u l=26u
+XCSQP OQP VSS cap_cmim w=26u l=26u
+XCSQN OQN VSS cap_cmim w=26u l=26u
 
 * BASE LOAD
 * 185 ohm per side, 0.37 V of drop at the 2 mA top gain current
