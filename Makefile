@@ -27,9 +27,9 @@ mc:
 	for corner in $(CORNERS); do $(SIM) bbdc --corner $$corner && $(SIM) divphase --corner $$corner || exit 1; done
 
 runs:
-	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner && $(SIM) drvstack --corner $$corner || exit 1; done
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
-	$(SIM) drvstack --corner ss_cold
+	for corner in $(CORNERS); do $(SIM) arraycw --corner $$corner || exit 1; done
 	for corner in tt ff_cold; do $(SIM) bbline --corner $$corner || exit 1; done
 
 # GENERATED BENCH INPUTS

@@ -88,7 +88,7 @@ XCXQP oqp 0 cparasitic c={cextra}
 XCXQN oqn 0 cparasitic c={cextra}
 
 .control
-save v(out) v(oip) i(varray) v(mop) v(mon) v(rfp) @n.xcore.xip.xmo0.nsg13_lv_nmos[vdss]
+save v(out) v(oip) i(varray) v(mop) v(mon) v(rfp) v(xmix.vlob) @n.xcore.xip.xmo0.nsg13_lv_nmos[vdss]
 save @n.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdrv.xm1.nsg13_lv_nmos[vdss] @n.xdrv.xm3.nsg13_lv_nmos[vds] @n.xdrv.xm3.nsg13_lv_nmos[vdss] @n.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdrv.xm5.nsg13_lv_nmos[vdss]
 foreach units 8 4
   if $units = 8
@@ -99,7 +99,7 @@ foreach units 8 4
     alter rmw2dn 1k
   end
   tran 4p 18.3333n 10n 4p
-  linearize v(out) v(oip) i(varray) v(mop) v(mon) v(rfp) @n.xcore.xip.xmo0.nsg13_lv_nmos[vdss] @n.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdrv.xm1.nsg13_lv_nmos[vdss] @n.xdrv.xm3.nsg13_lv_nmos[vds] @n.xdrv.xm3.nsg13_lv_nmos[vdss] @n.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdrv.xm5.nsg13_lv_nmos[vdss]
+  linearize v(out) v(oip) i(varray) v(mop) v(mon) v(rfp) v(xmix.vlob) @n.xcore.xip.xmo0.nsg13_lv_nmos[vdss] @n.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdrv.xm1.nsg13_lv_nmos[vdss] @n.xdrv.xm3.nsg13_lv_nmos[vds] @n.xdrv.xm3.nsg13_lv_nmos[vdss] @n.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdrv.xm5.nsg13_lv_nmos[vdss]
   let carrier = 2 * pi * flo / 2 * time
   let double = 2 * pi * 2 * flo * time
   let out_line = 2 * sqrt(mean(v(out) * cos(carrier))^2 + mean(v(out) * sin(carrier))^2)
@@ -111,6 +111,7 @@ foreach units 8 4
   let cs_min_u$units = vecmin(v(oip))
   let cs_max_u$units = vecmax(v(oip))
   let cs_mean_u$units = mean(v(oip))
+  let gate_bias_v_u$units = mean(v(xmix.vlob))
   let vdsat_u$units = mean(@n.xcore.xip.xmo0.nsg13_lv_nmos[vdss])
   let margin_trough_u$units = cs_min_u$units - vecmax(@n.xcore.xip.xmo0.nsg13_lv_nmos[vdss])
   * array admittance at 2fLO, current into the array over the common-source voltage
@@ -123,7 +124,7 @@ foreach units 8 4
   let c_ff_u$units = 1e15 * (iim * vre - ire * vim) / vmag2 / (2 * pi * 2 * flo)
   let cs_2f_mv_u$units = 1000 * sqrt(vmag2)
   let i_2f_ua_u$units = 1e6 * sqrt(ire^2 + iim^2)
-  print out_dbv_u$units drive_vpk_u$units array_ma_u$units cs_min_u$units cs_max_u$units cs_mean_u$units vdsat_u$units margin_trough_u$units
+  print gate_bias_v_u$units out_dbv_u$units drive_vpk_u$units array_ma_u$units cs_min_u$units cs_max_u$units cs_mean_u$units vdsat_u$units margin_trough_u$units
   * driver stack, least vds - vdsat over the window
   let trough_u$units = vecmin(v(rfp))
   let tail_margin_u$units = vecmin(@n.xdrv.xm5.nsg13_lv_nmos[vds] - @n.xdrv.xm5.nsg13_lv_nmos[vdss])
