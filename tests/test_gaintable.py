@@ -33,7 +33,8 @@ def test_committed_bench_is_current():
 def test_bench_judges_each_step_against_its_nominal():
     table = gaintable.read(TABLE)
     text = gaintable.deck(table)
-    assert "let error0 = abs(step0 - (3))" in text
+    assert "let error0 = abs(step0 - (3.5))" in text
+    assert "let error9 = abs(step9 - (2))" in text
     assert text.count("tran 4p") == len(table)
 
 
