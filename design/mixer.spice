@@ -2,8 +2,8 @@
 .subckt mixer VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 MOP MON
 
 * QUAD GATE BIAS
-* 38 uA divider holds the switch gates at 0.94 VDD, so the quad sources stay above 0.35 V at the LO
-* crossings at ss_cold and the transconductors keep their vds
+* 25 uA divider holds the switch gates at 0.95 VDD. Higher keeps more of the array's vds but puts
+* the switches deeper into triode at the output trough, about 0.2 dB of output at ss_hot for 0.03 VDD.
 XRBT VDD VLOB VSS rhigh w=1u l=1.6u b=0 $ about 2.5 kOhm
 XRBB VLOB VSS VSS rhigh w=1u l=30u b=0 $ about 45 kOhm
 XCB VLOB VSS cap_cmim w=30u l=30u $ 1.35 pF holds VLOB against the LO kick-back
@@ -36,9 +36,9 @@ XMQ3 MOP GQP OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ4 MON GQN OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 
 * COMMON-SOURCE CAPACITORS
-* The quad sources follow the higher LO gate and dip at each crossing, 0.12 V at 2fLO at the top
-* code. 1 pF holds each node within about 35 mV, which keeps the array's drain up and sharpens the
-* switching. The array's own 0.14 pF of drain is too little.
+* Each quad source follows the higher LO gate and dipped 0.12 V at every crossing at the top code.
+* 1 pF holds it within about 40 mV, which keeps the array near Vdsat + 0.1 V at ss_hot and adds
+* 0.7 dB of output at ss_hot. The array's own 0.15 pF of drain is too little.
 XCSIP OIP VSS cap_cmim w=26u l=26u
 XCSIN OIN VSS cap_cmim w=26u l=26u
 XCSQP OQP VSS cap_cmim w=26u l=26u

@@ -58,6 +58,26 @@ corner. At the highest code the output units keep 0.069 V above Vdsat at ss_cold
 0.009 V at ss_hot, so both corners fail the 0.1 V rule and the units sit at the edge of triode at
 ss_hot. The quad sources sit at their crossing level here because the LO is at rest.
 
+## Output array under the switching LO
+
+The table above has the LO at rest, where the quad sources sit at their crossing level. With the
+LO running the sources dip at every crossing, and the mixer now holds them with 1 pF on each source
+and a quad gate bias of 0.95 VDD (Mixer and chain design failures, Quad sources dipping at the LO
+crossings). The probe bench arraycw runs the whole chain at a constant code (I = 14, Q = 8) at
+eight and four units; the chain prints the least vds - vdsat of a unit in each array over its
+window (array_margin_v), at the tone's top code.
+
+| Corner | Quad source, I plus, 8 units (arraycw) | Unit Vdsat | vds - Vdsat at the dip (arraycw) | array_margin_v (chain) | Array current, 8 over 4 units |
+|---|---|---|---|---|---|
+| tt | 0.526 to 0.566 V | 0.270 V | 0.255 V | 0.238 V | 1.969 |
+| ss_hot | 0.435 to 0.468 V | 0.319 V | 0.116 V | 0.098 V | 1.969 |
+| ss_cold | 0.420 to 0.460 V | 0.217 V | 0.203 V | 0.184 V | 1.964 |
+| ff_cold | 0.604 to 0.648 V | 0.220 V | 0.383 V | 0.368 V | 1.968 |
+
+Commands: `signoff sim signoff/elmtx.toml arraycw --corner CORNER` and `signoff sim
+signoff/elmtx.toml chain --corner CORNER`. The array is 2 mV short of the 0.1 V rule at ss_hot in
+the chain and meets it elsewhere.
+
 ## Filter
 
 One-off AC runs of a scratch deck under /tmp, not committed, with the same corner libraries and
@@ -116,8 +136,7 @@ the output units' thin headroom at the top code.
 
 ## Not run
 
-- The LO was at rest in every run, so the quad sources sat at their crossing level throughout.
-  The switching quad source (at 2fLO) was not simulated with these blocks.
+- The LO was at rest in every run of this note except arraycw and the chain.
 - bbline was not run with mismatch, and not at the supply and temperature crossings.
 - bbdc was not run here. The I/Q phase and gain spread of the mirrors under mismatch were not
   repeated on the current design.

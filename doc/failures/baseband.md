@@ -46,7 +46,14 @@ With the gates at 0.94 VDD and the 8 uA unit of that time, the quad sources sat 
 The 9 uA unit raised the top code to 1.42 mA a drain at both ss corners of the bench. The
 operating-point runs (Baseband runs, Operating point) now give quad sources at 0.287 V
 (ss_cold) and 0.328 V (ss_hot), and 0.069 V and 0.009 V above Vdsat, so the margin is smaller
-than before and the 0.1 V rule is still not met. This item stays open.
+than before and the 0.1 V rule is still not met.
+
+With the LO running the quad sources swing at 2fLO. At ss_hot the probe bench arraycw, on the
+mixer of that time, read the I plus source between 0.363 and 0.481 V and the units 0.043 V above
+Vdsat at the dips. The mixer now holds each quad source with 1 pF and biases the
+quad gates at 0.95 VDD (Mixer and chain design failures, Quad sources dipping at the LO
+crossings). The chain reads 0.238 V (tt), 0.098 V (ss_hot), 0.184 V (ss_cold) and 0.368 V
+(ff_cold) above Vdsat at the top code, so ss_hot stays 2 mV short of the rule.
 
 ## Waveform file not readable by the spectrum script
 

@@ -48,16 +48,48 @@ Vdsat of 0.18 V, so the gate bias moved with VDD. We made both PMOS devices wide
 ## Tank detuned after the cascode grew
 
 The wider cascode added drain capacitance and the tank's peak fell to 2.34 GHz at tt. We reduced
-the differential trim capacitor from 9 to 7.5 um a side. The output at 2.44 GHz is highest with
-the peak slightly above it, because the response of the 200 ohm balun fell with frequency. The
-peak then lay between 2.44 and 2.49 GHz over the corners. It has not been measured with the
-240 ohm balun.
+the differential trim capacitor from 9 to 7.5 um a side, which put the peak between 2.44 and
+2.49 GHz over the corners. That tuning was made for a single 2.44 GHz carrier, the bench frequency
+of the time, while the product must cover the 2405 to 2480 MHz channels.
+
+## Tank and balun centred on the band
+
+The drvcw AC run at tt showed the drain tank peaking at 2.48 GHz. We set the trim capacitor to
+8 um a side, and the peak moved to 2.44 GHz, next to the band centre of 2.4425 GHz. The balun's
+lattice is now computed at 2.4425 GHz (15.64 nH and 0.2715 pF for Z0 = 240 ohm, 24 ohm of series
+loss for Q = 10). The loaded tank has a Q near 2, so the gain from MOP-MON to the load changes by
+less than 0.1 dB across the band at every corner (Driver design runs, Band response).
 
 ## Stack in triode with the 240 ohm balun
 
-The balun moved from Z0 = 200 ohm to 240 ohm (576 ohm differential). The drains now see a higher
-load, and the drvcw trough at 0.15 V and ss_cold fell from 0.626 V to 0.511 V. drvstack at that
-trough (`--at trough=0.511`, because the deck still defaults to 0.626 V) shows the tail with
-0.057 V of margin, the pair 0.008 V under its Vdsat and the cascode 0.091 V under its Vdsat. The
-counter-IM3 margin at DT = 3 fell to 0.4 dB at ss_cold and 0.9 dB at tt at the same time. The
-driver has not been changed for the new balun, and this failure is open.
+The balun moved from Z0 = 200 ohm to 240 ohm (576 ohm differential), so the drains see a higher
+load and swing further. The first drvstack held the drains at a trough typed in for ss_cold
+(0.511 V) in an operating point, and showed the pair 0.008 V and the cascode 0.091 V under their
+Vdsat, with the tail keeping 0.057 V.
+
+drvstack is now a transient run at the wanted line (2.404 GHz), at 0.15 V (the plan's driver input)
+and 0.17 V (about the largest the chain delivers), and prints the trough and the least vds - vdsat
+of the tail, both pair devices and both cascodes over 60 periods of the same run. The chain prints
+the same margins over its own window at each corner (Driver design runs, Stack headroom). In the
+chain at 4.8 GHz the cascode is 0.10 to 0.22 V under its Vdsat at the trough at every corner, the
+pair is up to 0.040 V under it at ss_cold, and the tail keeps only 0.017 to 0.059 V.
+
+The cascode's gate is at VDD, so at the trough its margin is about T - VDD + (Vgs - Vdsat), the
+trough less VDD plus roughly its threshold with body effect. That does not depend on its width to
+first order. From the drvstack runs (trough plus the cascode's shortfall, the same at both drive
+levels) the cascode needs a trough of about 0.54 V at ss_cold, 0.63 V at ss_hot, 0.67 V at tt and
+0.71 V at ff_cold. The swing per side must then stay under 0.45 to 0.54 V, where the chain swings
+0.51 to 0.64 V, so the drain swing must come down by 1.1 dB (ss_hot) to 2.3 dB (ff_cold). The
+plan's 300 ohm drain load and 0.39 V swing met this, and the balun was raised to reach the output
+power. At ss_hot the chain holds the output power only 0.77 dB above the specification, so the
+swing cannot simply be cut. The ways we see:
+
+- A lower balun ratio (about 400 ohm differential) with more driver current, which needs about
+  1.5 dB more from the pair and so more tail current than the 24 mW budget leaves at tt (22.66 mW).
+- A driver tail that follows the carrier mobility, so that ss_cold swings no more than ss_hot. The
+  bias block copies a fixed reference today.
+- No cascode, which frees about 0.2 V of stack (a change to the plan, which needs its review).
+
+None of these is done, and this failure is open. The chain's counter-IM3 stays at 46.1 dBc or
+more at every corner with the cascode in triode at the trough, and drvtwotone reads 46.97 dBc at
+tt and DT = 3.

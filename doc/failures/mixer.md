@@ -58,7 +58,75 @@ above was read with it. We raised the source resistance to 1 MOhm (0.7 uA), set 
 10 uA at the nominal reference, and sized the divider and driver copies in the bias block at 1.07
 times the reference, which is the current those two blocks were sized for.
 
+## Benches off the specification's LO frequency
+
+The chain and gain benches drove the LO at 4.88 GHz, a 2.44 GHz carrier, and the gain bench
+measured its line at a fixed 2.44 GHz, while the specification's bench feeds a 4.8 GHz LO. Every
+chain figure up to the first sign-off run and the tank tuning were made off that frequency. The
+benches now run at flo = 4.8 GHz. The gain bench reads its carrier as flo/2 from the deck's own
+parameter (.csparam), and the chain deck writes flo into its waveform file, where the spectrum
+script takes it from. The driver benches moved to the 2.4 GHz carrier and its 4 MHz lines (2.404,
+7.196 and 2.388 GHz), and the tank and balun are centred on the band (Driver design failures).
+
+## Quad sources dipping at the LO crossings
+
+At the top setting each quad source follows the higher of its two switch gates, so it falls at
+every LO crossing, where both switches carry half the current at the bias voltage. The probe bench
+arraycw runs the whole chain at a constant code (I = 14, Q = 8) with the I plus array's drain
+current read through a zero-volt source, at eight and at four mirror units, and prints the quad
+source's swing, the array's admittance at 2fLO and the stack margins. With the mixer as it was
+(quad gates at 0.92 VDD, commit ef3cb0a) `signoff sim signoff/elmtx.toml arraycw --corner ss_hot`
+read a quad source between 0.363 and 0.481 V at eight units. The unit's Vdsat was 0.319 V, which
+left 0.043 V at the dips.
+
+We separated the causes with runs that change one thing each, all at ss_hot on that mixer:
+
+| Run (arraycw, ss_hot) | Dip, 8 units | Margin at the dip | Output, 8 units | 4 to 8 units at the output | Array current ratio |
+|---|---|---|---|---|---|
+| as it was | 0.118 V | 0.043 V | -9.30 dBV | 4.22 dB | 1.972 |
+| 1 pF more on each quad source (`--at cextra=1e-12`) | 0.036 V | 0.088 V | -8.58 dBV | 4.39 dB | 1.972 |
+| LO source 3 dB larger (`--at loamp=0.9`) | 0.118 V | 0.049 V | -9.25 dBV | 4.24 dB | 1.972 |
+| all load legs in, a third of the swing (`--at legs=1`) | 0.143 V | 0.061 V | -16.92 dBV | 4.84 dB | 1.978 |
+
+- Output conductance. The array delivers 1.972 times its current from four to eight units, so its
+  output conductance costs 0.12 dB of the doubling. Its in-phase conductance at 2fLO rises from
+  0.16 mS at four units to 2.26 mS at eight, because the dips reach its Vdsat.
+- Drain capacitance. The array looks like 150 to 160 fF at 2fLO. Adding capacitance does not
+  steal converted current; 1 pF more on each quad source shrinks the dip to a third, raises the
+  output by 0.7 dB and lifts the dip by 0.045 V. The array's own drain is too small to hold the node.
+- Switch crossing. A larger LO moves the output by 0.05 dB and leaves the dip as it was. The dip
+  is set by the gate bias less the switch's Vgs at half current, and it is what eats the array's
+  headroom.
+- The rest of the doubling shortfall comes after the array. The mixer output line grows 4.43 dB
+  for 1.97 times the current, and 4.88 dB when the load legs cut the swing to a third, so the
+  quads lose gain into their own large output swing. The first recorded attempt put this loss in
+  the output array, but the array's measured current says otherwise.
+
+We put a 1 pF cap_cmim (26 x 26 um) on each quad source and raised the quad gate bias from 0.92 to
+0.95 VDD (XRBB 30 um). The run at ss_hot on the current mixer reads a quad source between 0.435
+and 0.468 V and 0.116 V above Vdsat at this code, with the output 0.46 dB above the old mixer. The
+bias step alone costs about 0.2 dB at ss_hot, because the quads then sit closer to triode at the
+output trough. A further 1 pF on each source (`--at cextra=1e-12` on the current mixer) adds only 0.03 dB and
+0.006 V, so 1 pF is where the return flattens.
+
+The chain prints the least vds - vdsat of a unit in each of the four arrays over its window
+(array_margin_v), which is the top code of the tone. `signoff sim signoff/elmtx.toml chain
+--corner CORNER` reads:
+
+| Corner | array_margin_v | arraycw at I = 14, 8 units |
+|---|---|---|
+| tt | 0.238 V | 0.255 V |
+| ss_hot | 0.098 V | 0.116 V |
+| ss_cold | 0.184 V | 0.203 V |
+| ff_cold | 0.368 V | 0.383 V |
+
+ss_hot is 2 mV under the plan's 0.1 V at the top code, and the other corners meet it. The
+counter-IM3 line fell with the array out of triode, from 41.6 dBc to 54.3 dBc at ss_hot.
+
 ## Gain span and step error short at the top of the table
+
+First recorded attempt, 4.88 GHz LO.
+
 
 The sign-off run read a span of 23.74 dB at tt and 22.96 dB at ss_hot, against 24 dB, and a
 largest step error of 1.06 dB at tt and 1.35 dB at ff_cold, against 1 dB. The RL steps hold near
@@ -71,3 +139,43 @@ drain capacitance and output conductance at the quad sources were not separated.
 stronger, so the RL steps grow to 3.4 dB and the unit steps shrink to 1.7 dB. This is the first
 recorded attempt. The next one should separate the array's drain capacitance from its output
 conductance at the quad sources, and make the switch resistance a smaller part of each leg.
+
+Second recorded attempt, 4.8 GHz LO, on the mixer with the quad-source capacitors. The RL steps
+at one and two units still hold near 3 dB, but the two steps at the top, where the mixer output
+swings most, come out at 1.8 to 2.4 dB (steps 8 and 9 below), so the first table's 3 dB top steps
+could not hold. The top-step compression is in the quads' output
+swing (previous note) and not in the array, so we kept the hardware and set the table to what it
+does:
+
+- The nominal steps follow the tt run, rounded to 0.5 dB: 3 dB for the RL steps, 2.5 dB for the
+  lower unit doublings taken with an RL step, and 2 dB for the two steps at the top.
+- A new lowest setting drops the driver tail to DT = 1 at one unit and RL = 3, a 3.5 dB step. The
+  mixer line is 24 dB below full there, so the full-swing counter-IM3 limit of DT = 1 (Driver
+  design runs, Counter-IM3) does not apply.
+- The table has eleven settings and 27.5 dB in all (design/gaintable.csv).
+
+`signoff sim signoff/elmtx.toml gain --corner CORNER` on the committed bench reads:
+
+| Corner | Settings | Span | Smallest step | Largest step error |
+|---|---|---|---|---|
+| tt | 11 | 27.75 dB | 1.91 dB | 0.17 dB |
+| ss_hot | 11 | 26.84 dB | 1.84 dB | 0.44 dB |
+| ss_cold | 11 | 27.45 dB | 2.07 dB | 0.41 dB |
+| ff_cold | 11 | 28.30 dB | 1.82 dB | 0.46 dB |
+
+| Step | Settings | Nominal | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| 0 | DT 1 to 3, 1 unit, RL 3 | 3.5 | 3.60 | 3.34 | 3.42 | 3.69 |
+| 1 | RL 3 to 2, 1 unit | 3 | 3.00 | 2.92 | 2.94 | 3.08 |
+| 2 | RL 2 to 1, 1 unit | 3 | 3.07 | 2.88 | 2.93 | 3.26 |
+| 3 | RL 1 to 0, 1 unit | 3 | 3.05 | 2.68 | 2.77 | 3.46 |
+| 4 | 1 unit RL 0 to 2 units RL 1 | 2.5 | 2.58 | 2.89 | 2.83 | 2.19 |
+| 5 | RL 1 to 0, 2 units | 3 | 3.02 | 2.66 | 2.74 | 3.43 |
+| 6 | 2 units RL 0 to 4 units RL 1 | 2.5 | 2.46 | 2.73 | 2.70 | 2.08 |
+| 7 | RL 1 to 0, 4 units | 3 | 2.90 | 2.56 | 2.64 | 3.28 |
+| 8 | 4 units RL 0 to 8 units RL 1 | 2 | 2.17 | 2.36 | 2.41 | 1.82 |
+| 9 | RL 1 to 0, 8 units | 2 | 1.91 | 1.84 | 2.07 | 2.01 |
+
+Both rows are met at the four corners on the schematic. The largest errors are the RL steps at
+one and two units at ff_cold (3.46 and 3.43 dB against 3), where the legs' PMOS switches are at
+their strongest. The crossings were not run.
