@@ -111,6 +111,10 @@ vds - vdsat over the run, the pair and cascode taken over both sides.
 | ff_cold | 0.15 V | 0.643 V | 0.076 V | 0.196 V | -0.070 V |
 | ff_cold | 0.17 V | 0.591 V | 0.077 V | 0.166 V | -0.123 V |
 
+At the crossings (`--corner ss_cold --at vdd=1.26` and `--corner ff_cold --at temp=85 --at
+vdd=1.14`) the cascode reads -0.032 and -0.100 V at 0.15 V, and -0.085 and -0.141 V at 0.17 V, with
+the pair at 0.075 V or more and the tail at 0.036 V or more.
+
 The chain prints the same margins over its own window (`signoff sim signoff/elmtx.toml chain
 --corner CORNER`), with the real mixer in front and the bias block behind IBDRV:
 
@@ -134,12 +138,12 @@ pair's gate capacitance through the 4.5 pF coupling capacitor. It was not repeat
 
 ## CPU time
 
-Wall seconds of each `signoff sim` on a machine shared with other runs: drvcw about 30 s, drvstack
-about 20 s, drvtwotone about 4 min for its three codes.
+Wall seconds of each `signoff sim` on a machine shared with other runs: drvcw about 20 s, drvstack
+about 12 s, drvtwotone about 2 min for its three codes.
 
 ## Not run
 
 - Mismatch. The benches ran with mismatch left out, and the pair's offset is not characterised.
 - drvtwotone at ss_hot and ff_cold, and at DT = 0.
-- drvcw and drvstack at the crossings on the current tank.
+- drvcw at the crossings on the current tank.
 - The AC run of the driver alone (input loading, drain load and tank loss) with the 240 ohm balun.
