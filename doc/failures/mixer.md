@@ -74,9 +74,9 @@ At the top setting each quad source follows the higher of its two switch gates, 
 every LO crossing, where both switches carry half the current at the bias voltage. The probe bench
 arraycw runs the whole chain at a constant code (I = 14, Q = 8) with the I plus array's drain
 current read through a zero-volt source, at eight and at four mirror units, and prints the quad
-source's swing, the array's admittance at 2fLO and the stack margins. With the mixer as it was
-(quad gates at 0.92 VDD, commit ef3cb0a) `signoff sim signoff/elmtx.toml arraycw --corner ss_hot`
-read a quad source between 0.363 and 0.481 V at eight units. The unit's Vdsat was 0.319 V, which
+source's swing, the array's admittance at 2fLO and the stack margins. With the mixer and driver
+as they were (quad gates at 0.92 VDD, design/ of commit ef3cb0a) `signoff sim signoff/elmtx.toml
+arraycw --corner ss_hot` read a quad source between 0.363 and 0.481 V at eight units. The unit's Vdsat was 0.319 V, which
 left 0.043 V at the dips.
 
 We separated the causes with runs that change one thing each, all at ss_hot on that mixer:
@@ -103,11 +103,11 @@ We separated the causes with runs that change one thing each, all at ss_hot on t
   the output array, but the array's measured current says otherwise.
 
 We put a 1 pF cap_cmim (26 x 26 um) on each quad source and raised the quad gate bias from 0.92 to
-0.95 VDD (XRBB 30 um). The run at ss_hot on the current mixer reads a quad source between 0.435
+0.95 VDD (XRBB 30 um). The arraycw run at ss_hot on the current design reads a quad source between 0.435
 and 0.468 V and 0.116 V above Vdsat at this code, with the output 0.46 dB above the old mixer. The
 bias step alone costs about 0.2 dB at ss_hot, because the quads then sit closer to triode at the
-output trough. A further 1 pF on each source (`--at cextra=1e-12` on the current mixer) adds only 0.03 dB and
-0.006 V, so 1 pF is where the return flattens.
+output trough. A further 1 pF on each source (`--at cextra=1e-12` on the current design) adds only
+0.03 dB and 0.006 V, so 1 pF is where the return flattens.
 
 The chain prints the least vds - vdsat of a unit in each of the four arrays over its window
 (array_margin_v), which is the top code of the tone. `signoff sim signoff/elmtx.toml chain
@@ -120,8 +120,9 @@ The chain prints the least vds - vdsat of a unit in each of the four arrays over
 | ss_cold | 0.184 V | 0.203 V |
 | ff_cold | 0.368 V | 0.383 V |
 
-ss_hot is 2 mV under the plan's 0.1 V at the top code, and the other corners meet it. The
-counter-IM3 line fell with the array out of triode, from 41.6 dBc to 54.3 dBc at ss_hot.
+ss_hot is 2 mV under the plan's 0.1 V at the top code, and the other corners meet it. With the
+array out of triode the chain's counter-IM3 at ss_hot is 54.3 dBc, where the first cut read
+41.7 dBc in the sign-off run at 4.88 GHz.
 
 ## Gain span and step error short at the top of the table
 
