@@ -179,4 +179,7 @@ does:
 
 Both rows are met at the four corners on the schematic. The largest errors are the RL steps at
 one and two units at ff_cold (3.46 and 3.43 dB against 3), where the legs' PMOS switches are at
-their strongest. The crossings were not run.
+their strongest. At the crossings (`--corner ss_cold --at vdd=1.26` and `--corner ff_cold --at
+temp=85 --at vdd=1.14`) the same bench reads spans of 27.55 and 27.66 dB, smallest steps of 1.95
+and 1.80 dB and largest step errors of 0.32 and 0.36 dB. The passives were not crossed against the
+transistors.
