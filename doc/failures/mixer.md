@@ -50,7 +50,7 @@ smaller LO swing) moved ss_hot by 0.3 dB or less in CW runs, or cost headroom. W
 -1.27 dBm at tt, so the row holds with only 0.09 dB to spare at ss_hot. The larger balun ratio
 costs the driver its stack headroom at the ss_cold trough (see the driver notes).
 
-At the 4.8 GHz LO and with the quad-source capacitors (next notes but one), `signoff sim
+At the 4.8 GHz LO and with the quad-source capacitors (Quad sources dipping at the LO crossings, below), `signoff sim
 signoff/elmtx.toml chain --corner CORNER` reads -0.73 dBm (tt), -2.23 dBm (ss_hot), -0.14 dBm
 (ss_cold) and 0.23 dBm (ff_cold), and -2.39 dBm at the ff, 85 C, 1.14 V crossing (`--corner
 ff_cold --at temp=85 --at vdd=1.14`). The worst case is 0.61 dB above the specification, short of
