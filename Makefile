@@ -41,9 +41,9 @@ mc: layout
 	  sqrt((square[key] - sum[key] ^ 2 / n[key]) / (n[key] - 1)), n[key] }' build/mc/*/spec/*/*_sample_*/run.log | sort
 
 runs: layout
-	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner && $(SIM) drvstack --corner $$corner || exit 1; done
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
-	$(SIM) drvstack --corner ss_cold
+	for corner in $(CORNERS); do $(SIM) arraycw --corner $$corner || exit 1; done
 	for corner in tt ff_cold; do $(SIM) bbline --corner $$corner || exit 1; done
 
 # CROSSINGS OUTSIDE CI

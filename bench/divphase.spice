@@ -1,6 +1,6 @@
 divphase: LO divider I/Q phase error
 
-.param flo=4.88e9
+.param flo=4.8e9
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

@@ -1,6 +1,6 @@
 divstart: LO divider start-up from its operating point
 
-.param flo=4.88e9
+.param flo=4.8e9
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

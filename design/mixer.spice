@@ -2,10 +2,10 @@
 .subckt mixer VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 MOP MON
 
 * QUAD GATE BIAS
-* 38 uA divider holds the switch gates at 0.94 VDD, so the quad sources stay above 0.35 V at the LO
-* crossings at ss_cold and the transconductors keep their vds
+* 25 uA divider holds the switch gates at 0.95 VDD. Higher keeps more of the array's vds but puts
+* the switches deeper into triode at the output trough, about 0.2 dB of output at ss_hot for 0.03 VDD.
 XRBT VDD VLOB VSS rhigh w=1u l=1.6u b=0 $ about 2.5 kOhm
-XRBB VLOB VSS VSS rhigh w=1u l=18u b=0 $ about 27 kOhm
+XRBB VLOB VSS VSS rhigh w=1u l=30u b=0 $ about 45 kOhm
 XCB VLOB VSS cap_cmim w=30u l=30u $ 1.35 pF holds VLOB against the LO kick-back
 * 20 kOhm gate feeds, 12 ns with the coupling caps, far below the LO
 XRGIP VLOB GIP VSS rppd w=0.5u l=38u b=0
@@ -34,6 +34,15 @@ XMQ1 MOP GQN OQP VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ2 MON GQP OQP VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ3 MOP GQP OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XMQ4 MON GQN OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
+
+* COMMON-SOURCE CAPACITORS
+* Each quad source follows the higher LO gate and dipped 0.12 V at every crossing at the top code.
+* 1 pF holds it within about 40 mV, which keeps the array near Vdsat + 0.1 V at ss_hot and adds
+* 0.7 dB of output at ss_hot. The array's own 0.15 pF of drain is too little.
+XCSIP OIP VSS cap_cmim w=26u l=26u
+XCSIN OIN VSS cap_cmim w=26u l=26u
+XCSQP OQP VSS cap_cmim w=26u l=26u
+XCSQN OQN VSS cap_cmim w=26u l=26u
 
 * BASE LOAD
 * 185 ohm per side, 0.37 V of drop at the 2 mA top gain current
