@@ -26,41 +26,36 @@ the design review of the elmtx plan (R12).
 
 ## Operating point
 
-The operating point and filter tables below were measured before the last bias change, with a
-9 uA DAC unit behind a bench reference of 50 uA and 200 kOhm, which gave 9.4 to 10.3 uA a unit.
-The final design runs 10 uA a unit from a 50 uA reference behind 1 MOhm (about 10.15 uA at tt), so
-the top-code currents are now about 4% higher at tt than in these tables. They were not repeated.
+bbop is the bbdc circuit (bias with the bench reference of 50 uA behind 1 MOhm, two DACs, bbcore at
+the top gain setting, the mixer cell as load with its LO at rest) with I and Q both at code 15,
+loaded by one clock edge and read between 350 and 400 ns. Zero-volt sources read the current into
+the I diodes and into the I plus quad. It reads device parameters, so it runs on the schematic
+core: `signoff sim signoff/elmtx.toml bbop --corner CORNER --schematic`.
 
-One-off runs of a scratch deck under /tmp, not committed. It is the bbdc circuit (bias with the
-bench reference of 50 uA and 200 kOhm, two DACs, bbcore at the top gain setting, the mixer cell
-as load with its LO at rest) with I and Q both at code 15, loaded by one clock edge and read after
-500 ns. Zero-volt sources between each DAC output and its diode read the diode currents. The kit
-corner libraries are those of the signoff run decks, and the cells are the netlist written by the
-bbline runs below.
-
-| Corner | IREF (uA) | Divider and driver bias (uA) | DAC unit (uA) | I minus diode (uA) | I plus diode (uA) | I plus output (mA) |
+| Corner | I plus diode (uA) | I minus diode (uA) | I plus output (mA) | Quad source (V) | Diode, minus / plus (V) | Diode overdrive at the lowest current (V) |
 |---|---|---|---|---|---|---|
-| tt | 53.6 | 52.7 | 9.79 | 48.9 | 195.6 | 1.534 |
-| ss_hot | 53.1 | 50.1 | 9.35 | 46.7 | 186.6 | 1.425 |
-| ss_cold | 53.1 | 50.3 | 9.38 | 46.9 | 187.4 | 1.417 |
-| ff_cold | 54.1 | 55.6 | 10.30 | 51.5 | 206.0 | 1.650 |
+| tt | 203.5 | 50.9 | 1.603 | 0.425 | 0.347 / 0.508 | 0.175 |
+| ss_hot | 195.2 | 48.9 | 1.502 | 0.352 | 0.366 / 0.557 | 0.206 |
+| ss_cold | 194.7 | 48.7 | 1.484 | 0.313 | 0.398 / 0.527 | 0.140 |
+| ff_cold | 213.0 | 53.3 | 1.716 | 0.494 | 0.330 / 0.460 | 0.142 |
 
-| Corner | Diode overdrive, I minus (V) | Diode, I minus / I plus (V) | Quad source (V) | Output unit Vdsat (V) | vds - Vdsat (V) | DAC bit-3 unit vsd - Vdsat (V) | Bit-3 switch drop (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.149 | 0.343 / 0.502 | 0.398 | 0.271 | 0.127 | 0.280 | 0.124 |
-| ss_hot | 0.174 | 0.361 / 0.549 | 0.328 | 0.318 | 0.009 | 0.145 | 0.121 |
-| ss_cold | 0.122 | 0.395 / 0.523 | 0.287 | 0.218 | 0.069 | 0.189 | 0.178 |
-| ff_cold | 0.126 | 0.327 / 0.456 | 0.463 | 0.222 | 0.241 | 0.416 | 0.131 |
+| Corner | Output unit Vdsat (V) | Output unit vds - Vdsat (V) | DAC bit-3 unit vsd - Vdsat (V) | Bit-3 switch drop (V) |
+|---|---|---|---|---|
+| tt | 0.275 | 0.150 | 0.270 | 0.123 |
+| ss_hot | 0.324 | 0.028 | 0.132 | 0.120 |
+| ss_cold | 0.221 | 0.092 | 0.181 | 0.178 |
+| ff_cold | 0.224 | 0.270 | 0.408 | 0.130 |
 
-The DAC unit is 4 to 14% above its nominal 9 uA, mostly because the 200 kOhm of the bench
-reference puts 53 to 54 uA into IREF. The diode holds more than 0.1 V of overdrive at every
-corner. At the highest code the output units keep 0.069 V above Vdsat at ss_cold and only
-0.009 V at ss_hot, so both corners fail the 0.1 V rule and the units sit at the edge of triode at
-ss_hot. The quad sources sit at their crossing level here because the LO is at rest.
+The diode keeps more than 0.1 V of overdrive at its lowest current at every corner. With the LO at
+rest both switches of each pair conduct half the current at the gate bias, which is the crossing
+state of a running LO held for good, so the quad source here is lower than anywhere in a switching
+cycle. The output units have their least margin in this state (0.028 V at ss_hot). With the LO
+running the source only dips towards it at each crossing, and the 1 pF on each source holds the
+dip short (next section).
 
 ## Output array under the switching LO
 
-The table above has the LO at rest, where the quad sources sit at their crossing level. With the
+The bbop tables have the LO at rest, where the quad sources sit at their crossing level. With the
 LO running the sources dip at every crossing, and the mixer now holds them with 1 pF on each source
 and a quad gate bias of 0.95 VDD (Mixer and chain design failures, Quad sources dipping at the LO
 crossings). The probe bench arraycw runs the whole chain at a constant code (I = 14, Q = 8) at
@@ -80,22 +75,25 @@ the chain and meets it elsewhere.
 
 ## Filter
 
-One-off AC runs of a scratch deck under /tmp, not committed, with the same corner libraries and
-cells as above. bbcore runs at the top gain setting with 112.5 uA in every diode (12.5 units of
-9 uA, mid-scale), AC on the I plus and Q plus inputs, and the mixer cell as load with its LO at
-rest. Loss and phase are at 4 MHz against 10 kHz. The 28 MHz column is the attenuation of the
-first DAC image relative to the tone.
+bbac runs bbcore at the top gain setting with 125 uA in every diode (mid-scale), fed by bench
+current sources behind 1 MOhm in place of the DACs, with AC on the I plus and Q plus inputs and the
+mixer cell as load with its LO at rest. Loss and phase are at 4 MHz against 10 kHz. The 28 MHz
+column is the attenuation of the first DAC image relative to the tone. The core is the extracted
+layout: `signoff sim signoff/elmtx.toml bbac --corner CORNER`.
 
-| Corner | Current gain at 10 kHz | Loss at 4 MHz (dB) | Phase at 4 MHz (deg) | -3 dB (MHz) | 28 MHz below 4 MHz (dB) |
-|---|---|---|---|---|---|
-| tt | 7.64 | 0.57 | -21.6 | 10.6 | 8.4 |
-| ss_hot | 7.49 | 0.90 | -27.0 | 8.3 | 10.0 |
-| ss_cold | 7.41 | 0.48 | -20.0 | 11.7 | 7.8 |
-| ff_cold | 7.79 | 0.34 | -16.6 | 14.1 | 6.6 |
+| Corner | Current gain at 10 kHz | Loss at 4 MHz (dB) | Phase at 4 MHz (deg) | -3 dB (MHz) | 28 MHz below 4 MHz (dB) | Q against I at 4 MHz |
+|---|---|---|---|---|---|---|
+| tt | 7.64 | 0.63 | -22.6 | 10.2 | 8.7 | +0.028%, +0.034 deg |
+| ss_hot | 7.49 | 1.00 | -28.4 | 7.9 | 10.4 | +0.044%, +0.041 deg |
+| ss_cold | 7.43 | 0.54 | -21.2 | 11.0 | 8.2 | +0.025%, +0.034 deg |
+| ff_cold | 7.80 | 0.37 | -17.3 | 13.5 | 6.9 | +0.016%, +0.026 deg |
 
 The current gain is under 8 because the quad source voltage falls as the current rises, and the
-output units lose current with their drain voltage this close to Vdsat. The I and Q paths match
-exactly here, because this deck has no mismatch.
+output units lose current with their drain voltage. The schematic core gave 10.9 MHz at tt
+(`--schematic`), so the drawn gate buses lower the corner by about 7%. The last column has no
+mismatch in it. It is the layout's own I/Q difference, which comes from the Q inputs' longer
+wiring. With 30 mismatch samples (`make mc`) the I/Q phase at 4 MHz has a sigma of 0.017 degrees
+at tt, against the plan's 0.3 degrees for filter pole mismatch.
 
 ## DC error (bbdc)
 
@@ -128,18 +126,12 @@ The hold and the filter treat +4 MHz and -4 MHz alike, so the image stays near t
 -47.2 dBc at every corner.
 
 ss_hot is the worst corner. Its DC line (51.7 dBc, against 67 to 73 dBc elsewhere) shows that
-start-up transient is still in the window. A one-off run of the ss_hot bbline deck on the 9 uA
-design, with three table periods in the sources and 600 ns of run (350 ns of settling before the
-window), read 47.4 dBc at -3fBB, 46.0 dBc of image and 72.4 dBc of DC, so the transient costs
-about 2.5 dB there. The rest of the shortfall against tt was not separated. The likely cause is
-the output units' thin headroom at the top code.
+start-up transient is still in the window. The rest of the shortfall against tt was not separated.
 
 ## Not run
 
 - The LO was at rest in every run of this note except arraycw and the chain.
 - bbline was not run with mismatch, and not at the supply and temperature crossings.
-- bbdc was not run here. The I/Q phase and gain spread of the mirrors under mismatch were not
-  repeated on the current design.
+- The mismatch runs (bbdc, iqgain, bbac with samples) are in Mismatch runs.
 - The gain steps were not checked here. The gain bench covers them at every corner.
-- The operating-point, AC and 600 ns runs are one-off decks outside the repository and are not
-  repeatable from it.
+

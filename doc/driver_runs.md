@@ -9,11 +9,10 @@ at tt. The reference diode sits under a copy of the pair so that it works at the
 
 The benches load the driver with bench/balun.spice, a lattice balun with Z0 = 240 ohm (576 ohm
 differential to 100 ohm) centred on 2.4425 GHz, whose inductors have a Q of 10, with 20 pF DC
-blocks. An AC run of the balun alone (a scratch deck under /tmp, not a project bench), made when
-the lattice was centred on 2.439 GHz, driven from a 576 ohm differential
-source into 100 ohm, gives a loss of 0.68 dB at 2.44 GHz and 0.69 to 0.67 dB from 2.40 to
-2.48 GHz, mismatch included. Its differential input impedance at 2.44 GHz is 531 - j79 ohm. The
-balun holds no PDK device, so this figure does not change with the corner.
+blocks. The balun alone, driven from a 576 ohm differential source into 100 ohm
+(`signoff sim signoff/elmtx.toml balunac --corner tt`), loses 0.687 dB at 2405 MHz, 0.676 dB at
+2442.5 MHz and 0.668 dB at 2480 MHz against the available power, and its differential input
+impedance at 2442.5 MHz is 531 - j79 ohm. The balun holds no PDK device, so this figure does not change with the corner.
 
 ## Testbenches
 
@@ -90,10 +89,8 @@ and 0.47 dB at ss_cold, as before the move to 2.4 GHz. DT = 1 misses the share a
 DT = 1 only at its lowest setting, 24 dB below full swing. The lower codes keep the gate bias of
 the top level, so the pair runs at less overdrive and steers a larger share of a smaller tail.
 
-With the earlier 200 ohm balun we checked the measurement twice at tt, DT = 3, in copies of the
-bench outside the project. With the 7.316 GHz line switched off the 2.428 GHz bin read 85 dBc below
-the wanted line, and a 2 ps step cap in place of 4 ps moved the figure by 0.08 dB. These checks
-were not repeated since.
+The bench's floor (the counter-IM3 bin with the 3fLO-fBB line switched off) and its sensitivity
+to the time step were not measured on the current bench.
 
 ## Stack headroom
 
@@ -131,10 +128,11 @@ stack rule (Driver design failures, Stack in triode with the 240 ohm balun).
 
 ## Input loading
 
-An AC run of the driver alone at tt, DT = 3 (not a project bench), made with the earlier 200 ohm
-balun, gave 0.32 pF and 61 uS per side at 2.44 GHz, seen from MOP and MON. Most of it is the
-pair's gate capacitance through the 4.5 pF coupling capacitor. It was not repeated with the
-240 ohm balun.
+drvin drives MOP and MON in antiphase at the mixer's DC level, with the tail at DT = 3 and the balun
+load, and reads the admittance of one input at 2442.5 MHz (`signoff sim signoff/elmtx.toml drvin
+--corner CORNER`). Each input looks like 0.232 pF with 253 uS in parallel at tt, and 0.231 pF with
+213 uS at ss_cold. Most of the capacitance is the pair's gate through the 4.5 pF coupling
+capacitor.
 
 ## CPU time
 
@@ -146,4 +144,3 @@ about 12 s, drvtwotone about 2 min for its three codes.
 - Mismatch. The benches ran with mismatch left out, and the pair's offset is not characterised.
 - drvtwotone at ss_hot and ff_cold, and at DT = 0.
 - drvcw at the crossings on the current tank.
-- The AC run of the driver alone (input loading, drain load and tank loss) with the 240 ohm balun.
