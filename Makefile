@@ -43,8 +43,10 @@ mc: layout
 runs: layout
 	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner && $(SIM) drvstack --corner $$corner || exit 1; done
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
-	for corner in $(CORNERS); do $(SIM) arraycw --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIM) arraycw --corner $$corner --schematic || exit 1; done
 	for corner in tt ff_cold; do $(SIM) bbline --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIM) bbop --corner $$corner --schematic && $(SIM) drvin --corner $$corner || exit 1; done
+	$(SIM) balunac --corner tt
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the range crossings that the sign-off corners leave out
@@ -52,8 +54,10 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
 JOBS ?= 8
 
 crossings: layout
-	signoff sim bench/crossings.toml bbdc divstart drvcw gain --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
-	signoff sim bench/crossings.toml divphase --corner $(CROSSINGS) --samples 0 --at flo=4.7e9,5.0e9 -j $(JOBS) --out build/crossings/divphase
+	status=0; \
+	signoff sim bench/crossings.toml bbdc divstart drvcw gain --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim bench/crossings.toml divphase --corner $(CROSSINGS) --samples 0 --at flo=4.7e9,5.0e9 -j $(JOBS) --out build/crossings/divphase || status=1; \
+	exit $$status
 
 # GENERATED BENCH INPUTS
 codes:

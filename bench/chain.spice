@@ -41,8 +41,6 @@ RLOAD out 0 100
 .control
 save v(out) v(vdd) i(vdd) v(xdut.mop) v(xdut.mon) v(xdut.xdrv.inp) v(xdut.xdrv.inn) v(rfp) v(rfn)
 save v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn)
-save @n.xdut.xcore.xip.xmo0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xin.xmo0.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xqp.xmo0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqn.xmo0.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm5.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm1.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm2.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm2.nsg13_lv_nmos[vdss]
@@ -65,19 +63,17 @@ meas tran drive_pp pp drive from=100n to=350n
 let driver_input_vpk = drive_pp / 2
 print pdc_mw mixer_drop_max_v driver_input_vpk
 
-* output arrays, least vds - vdsat of a unit over the window
-let array_ip = v(xdut.oip) - @n.xdut.xcore.xip.xmo0.nsg13_lv_nmos[vdss]
-let array_in = v(xdut.oin) - @n.xdut.xcore.xin.xmo0.nsg13_lv_nmos[vdss]
-let array_qp = v(xdut.oqp) - @n.xdut.xcore.xqp.xmo0.nsg13_lv_nmos[vdss]
-let array_qn = v(xdut.oqn) - @n.xdut.xcore.xqn.xmo0.nsg13_lv_nmos[vdss]
-meas tran array_ip_min min array_ip from=100n to=350n
-meas tran array_in_min min array_in from=100n to=350n
-meas tran array_qp_min min array_qp from=100n to=350n
-meas tran array_qn_min min array_qn from=100n to=350n
-let array_margin_v = array_ip_min
+* quad sources, the lowest over the window
+* The drawn core is extracted, so its devices cannot be probed here. bbop gives the output units'
+* Vdsat at the highest code on the schematic core.
+meas tran source_ip_min min v(xdut.oip) from=100n to=350n
+meas tran source_in_min min v(xdut.oin) from=100n to=350n
+meas tran source_qp_min min v(xdut.oqp) from=100n to=350n
+meas tran source_qn_min min v(xdut.oqn) from=100n to=350n
+let quad_source_min_v = source_ip_min
 foreach path in_min qp_min qn_min
-  if array_$path < array_margin_v
-    let array_margin_v = array_$path
+  if source_$path < quad_source_min_v
+    let quad_source_min_v = source_$path
   end
 end
 
@@ -106,7 +102,7 @@ let driver_trough_v = rfp_min
 if rfn_min < driver_trough_v
   let driver_trough_v = rfn_min
 end
-print array_margin_v driver_trough_v stack_tail_margin_v stack_pair_margin_v stack_cascode_margin_v
+print quad_source_min_v driver_trough_v stack_tail_margin_v stack_pair_margin_v stack_cascode_margin_v
 rusage all
 linearize v(out)
 let lo_hz = 0 * v(out) + flo

@@ -59,8 +59,10 @@ The bbop tables have the LO at rest, where the quad sources sit at their crossin
 LO running the sources dip at every crossing, and the mixer now holds them with 1 pF on each source
 and a quad gate bias of 0.95 VDD (Mixer and chain design failures, Quad sources dipping at the LO
 crossings). The probe bench arraycw runs the whole chain at a constant code (I = 14, Q = 8) at
-eight and four units; the chain prints the least vds - vdsat of a unit in each array over its
-window (array_margin_v), at the tone's top code.
+eight and four units. The chain deck of commit 2fb3a5f, run on the schematic core, printed the
+least vds - vdsat of a unit in each array over its window (array_margin_v), at the tone's top
+code. The chain now simulates the extracted core, whose devices cannot be probed, so it prints the
+lowest quad source voltage instead (quad_source_min_v).
 
 | Corner | Quad source, I plus, 8 units (arraycw) | Unit Vdsat | vds - Vdsat at the dip (arraycw) | array_margin_v (chain) | Array current, 8 over 4 units |
 |---|---|---|---|---|---|
@@ -69,9 +71,9 @@ window (array_margin_v), at the tone's top code.
 | ss_cold | 0.420 to 0.460 V | 0.217 V | 0.203 V | 0.184 V | 1.964 |
 | ff_cold | 0.604 to 0.648 V | 0.220 V | 0.383 V | 0.368 V | 1.968 |
 
-Commands: `signoff sim signoff/elmtx.toml arraycw --corner CORNER` and `signoff sim
-signoff/elmtx.toml chain --corner CORNER`. The array is 2 mV short of the 0.1 V rule at ss_hot in
-the chain and meets it elsewhere.
+Commands: `signoff sim signoff/elmtx.toml arraycw --corner CORNER --schematic`, and `signoff sim
+signoff/elmtx.toml chain --corner CORNER` at commit 2fb3a5f, before the core was drawn. The array
+is 2 mV short of the 0.1 V rule at ss_hot in the chain and meets it elsewhere.
 
 ## Filter
 

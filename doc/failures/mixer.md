@@ -115,9 +115,9 @@ bias step alone costs about 0.2 dB at ss_hot, because the quads then sit closer 
 output trough. A further 1 pF on each source (`--at cextra=1e-12` on the current design) adds only
 0.03 dB and 0.006 V, so 1 pF is where the return flattens.
 
-The chain prints the least vds - vdsat of a unit in each of the four arrays over its window
-(array_margin_v), which is the top code of the tone. `signoff sim signoff/elmtx.toml chain
---corner CORNER` reads:
+The chain deck of commit 2fb3a5f, on the schematic core, printed the least vds - vdsat of a unit in
+each of the four arrays over its window (array_margin_v), which is the top code of the tone.
+`signoff sim signoff/elmtx.toml chain --corner CORNER` at that commit read:
 
 | Corner | array_margin_v | arraycw at I = 14, 8 units |
 |---|---|---|
@@ -188,3 +188,15 @@ their strongest. At the crossings (`--corner ss_cold --at vdd=1.26` and `--corne
 temp=85 --at vdd=1.14`) the same bench reads spans of 27.55 and 27.66 dB, smallest steps of 1.95
 and 1.80 dB and largest step errors of 0.32 and 0.36 dB. The passives were not crossed against the
 transistors.
+
+## Top gain step lost at fast transistors with high R and C
+
+`make crossings` ran the gain bench at ff, -40 C, 1.26 V with the resistors and capacitors at their
+high corner (Crossings). The top step, from RL = 1 to RL = 0 at eight mirror units, gave 0.08 dB
+against its nominal 2 dB. At that setting the mixer's DC level falls to 0.80 V, the lowest of any
+corner or crossing, because the high-R load carries the fast array's larger current. The quads then
+reach triode at the output trough, and the extra load resistance of the last step turns into
+compression instead of gain. The sign-off corners do not combine fast transistors with high R, so
+the gain rows hold there. Not mended yet. A fix has to lower the DC drop of the top setting at that
+crossing without costing output power at ss_hot, for example a base load that tracks the array
+current, and needs its own runs.
