@@ -2,6 +2,7 @@ CONFIG := signoff/elmtx.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all check test signoff typ corners mc runs crossings codes gainbench layout core png model datasheet clean
 

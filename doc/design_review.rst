@@ -43,7 +43,7 @@ Findings of the first review
      - serious, gain_step_error
      - Leg capacitors were tried and removed (an off leg still loads the output); legs sized from transient CW runs instead
      - gain bench at every corner
-     - Missed: step error 1.06 dB (tt) to 1.35 dB (ff_cold), span 22.96 to 24.42 dB; listed open. The resistor-against-transistor crossings were not run
+     - First attempt missed (span 22.96 to 24.42 dB, step error up to 1.35 dB). The second attempt (D2) meets both at every corner. At the crossing of fast transistors with high R and C the top step fails (D8)
    * - R5
      - Counter-IM3 contributors summed in phase miss 35 dBc
      - serious, cim3
@@ -66,14 +66,14 @@ Findings of the first review
      - Driver stack rule forced the pair's Vdsat under 0.113 V
      - serious, cim3 and pout at ss_cold
      - Input AC-coupled with a replica gate bias; tail at Vdsat plus 0.05 V
-     - drvstack at ss_cold at the trough of drvcw's 0.15 V run
-     - Open: with the 576 ohm balun the trough is 0.511 V, the tail keeps 0.057 V but the pair (-0.008 V) and cascode (-0.091 V) leave saturation. The chain's cim3 at ss_cold still reads 39.3 dBc. Listed open
+     - drvstack at every corner; the chain's stack margins
+     - Open (D3): the cascode is under its Vdsat at the trough at every corner. The chain's cim3 still reads 46.1 dBc or more
    * - R9
      - 3-sigma rows on long-tailed per-sample figures fail 32% of seed sets at the planned spreads
      - serious, irr and bb_dc_error
      - Budgets set on each row's own statistic
-     - bbdc (30 samples, tt), divphase (16 samples, 2 frequencies, 4 corners), irr (model)
-     - bb_dc_error -1.19% / +1.14% at 3 sigma against 3%; div_phase within 0.80 degrees at 3 sigma against 2; irr not built (model)
+     - bbdc (30 samples) and divphase (16 samples, 2 frequencies) at every corner, iqgain and mixmc in ``make mc``, irr (model)
+     - bb_dc_error within -1.55% / +1.50% at 3 sigma against 3% (ff_cold worst); div_phase within 0.82 degrees at 3 sigma against 2, sigma 0.24 to 0.26 degrees; I/Q gain sigma at most 0.23% (D4); irr not built (model)
    * - R10
      - A fault planted in the mirror moves nothing that the model sees
      - serious, faults
@@ -108,12 +108,76 @@ Cases of the second reading
    * - S1
      - pout and cim3 are binding on the extracted core, but the chain runs the schematic bbcore, so a drawn core whose wiring loads the filter could ship at 34 dBc
      - serious, pout and cim3
-     - Not fixed yet, because the core is not drawn. Once bbcore gets its layout, signoff simulates its extracted netlist inside the chain at every corner; until then both rows stay open on the project's list, and the chain's CPU time (about 25 min a corner) is budgeted for the extracted run
-     - chain at every corner with the extracted core
+     - bbcore is drawn (Core layout), and signoff/elmtx.toml gives it its layout, so every elmtx bench, the chain at every corner included, simulates the extracted core. The drawn gate buses add 0.2 pF to ground on each path's F2 node and lower the filter corner from 10.9 to 10.2 MHz at tt (bbac)
+     - chain at every corner in the sign-off run, on the extracted core; ``make core``
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first whole-chain cut was read as at a design review (netlists, benches, docs, the sign-off run
+and waveforms of the quad common source at ss_hot). Each finding has its run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Result
+   * - D1
+     - Chain and gain benches drove a 4.88 GHz LO and the gain bench measured at a fixed 2.44 GHz; the tank peaked at 2.44 to 2.49 GHz
+     - serious, pout, cim3, gain
+     - Every bench runs at the 4.8 GHz LO, the gain bench measures at flo/2 from its own parameter, and the chain's waveform file carries the LO for the spectrum script. The tank trim went to 8 um and the balun lattice to 2.4425 GHz, the band centre
+     - chain and gain at every corner; drvcw band sweep; balunac
+     - drvcw: gain within 0.11 dB from 2405 to 2480 MHz at every corner and crossing. balunac: 0.67 to 0.69 dB of loss across the band
+   * - D2
+     - Output array 0.009 V above Vdsat at ss_hot under a 116 mV 2fLO ripple at the quad source; pout 0.09 dB above its limit; gain span and step error missed
+     - serious, pout, gain_span, gain_step_error
+     - arraycw separated the causes: the array's output conductance costs 0.12 dB of a unit doubling, a larger LO does nothing, and the array's own 0.15 pF is too little to hold the source through the LO crossings. 1 pF of cap_cmim on each quad source and a quad gate bias of 0.95 VDD fix the dip. The rest of the top-step compression is in the quads' output swing, so the gain table now has eleven settings with nominal steps from the tt run rounded to 0.5 dB (2 dB for the two top steps) and DT = 1 at the lowest setting
+     - arraycw at every corner (``make runs``); chain and gain at every corner
+     - Array 0.098 V (ss_hot) to 0.368 V above Vdsat in the chain on the schematic core. Gain span 26.84 to 28.30 dB and step error at most 0.46 dB at every corner (second recorded attempt, met). pout margin short of the 1 dB aim at ss_hot (listed). cim3 46.1 dBc or more
+   * - D3
+     - Driver pair and cascode out of saturation at the ss_cold trough with the 576 ohm balun
+     - serious, cim3
+     - drvstack is now a transient at the carrier that prints every stack device's margin at each corner's own trough, and the chain prints them over its window. Not fixed: the cascode's gate sits at VDD, so it needs 1.1 to 2.3 dB less drain swing, which the output power at ss_hot does not leave
+     - drvstack at every corner; chain
+     - Open (listed). In the chain the cascode is 0.10 to 0.22 V under its Vdsat at the trough at every corner and the pair 0.040 V under at ss_cold. drvtwotone still reads 46.97 dBc at tt and 46.47 dBc at ss_cold
+   * - D4
+     - No I/Q gain mismatch bench
+     - serious, irr
+     - iqgain: two DACs, the core and the mixer as load, codes 15 and 0 in both paths, Q swing against I
+     - iqgain with 30 samples at every corner (``make mc``)
+     - Sigma 0.14% (ss_hot) to 0.23% (ss_cold, ff_cold) against the 0.33% budget, means under 0.06% (Mismatch runs)
+   * - D5
+     - Mixer and LO path never run with mismatch
+     - moderate, irr, lo_leakage
+     - mixmc: div2 at 4.8 GHz, the core at mid-scale, the mixer into the driver and balun; three runs give the LO line and the I and Q lines at the mixer output
+     - mixmc with 16 samples at every corner (``make mc``)
+     - LO feedthrough of the quads and divider 1.3 to 2.8 uA mean (46.7 to 53.8 dBc below a 70 uA tone); mixer and divider gain error sigma 0.14 to 0.19%; I/Q phase at the mixer output sigma 0.28 to 0.34 degrees, at or just over the 0.33 degrees that the plan gave the divider alone
+   * - D6
+     - div2 carried a 0.2% longer load in the product to leave its balanced operating point in simulation
+     - moderate, product
+     - div2 is symmetric. The divider benches, the chain and the gain bench inject 2 uA for 200 ps into the master latch output at the start
+     - divstart at every corner; the div_start fault
+     - div_start 0.82 ns (tt, ss_hot, ss_cold) and 0.41 ns (ff_cold); 2.04 ns at tt without the kick. The planted fault still stalls the divider (30 ns, row missed)
+   * - D7
+     - Doc tables came from scratch decks that were not committed
+     - moderate, records
+     - The operating point, filter, balun and driver input tables now come from committed benches (bbop, bbac, balunac, drvin). Figures from scratch runs of earlier designs were dropped from the notes, and what they showed is kept in words
+     - review of every file in doc/ for figures without a committed deck
+     - Every figure in doc/ names a committed deck, make target or commit
+   * - D8
+     - Gain bench and the passive-against-transistor crossings never run
+     - moderate, corners
+     - ``make crossings`` runs bbdc, divstart, divphase, drvcw and gain at four crossings (slow and cold at 1.26 V, fast and hot at 1.14 V, and the passives crossed against the transistors)
+     - ``make crossings``, results in Crossings
+     - Every block works at every crossing. The top gain step fails at ff, -40 C, 1.26 V with high R and C (0.08 dB against its nominal 2 dB), because the quads reach triode under the top setting's load drop. Not mended, listed
 
 Runs not done
 -------------
 
-- The gain bench was not run at any crossing, and the chain only at ff, 85 C, 1.14 V. Neither ran
-  with resistors and capacitors against the transistor corner.
-- The mixer and driver were not run with mismatch.
+- The chain ran at one crossing only (ff, 85 C, 1.14 V, on the schematic core).
+- The driver was not run with mismatch.

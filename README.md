@@ -20,29 +20,22 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 
 ## Results
 
-All figures are from one sign-off run (`signoff run signoff/elmtx.toml`) on the schematic
-netlists, with estimated wire loads, at tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C), ss_cold
-(1.14 V, -40 C) and ff_cold (1.26 V, -40 C). None comes from an extracted layout or from the model
-yet. Open rows are listed in signoff/pending.
+The transistor figures come from the sign-off run (`signoff run signoff/elmtx.toml`) at tt (1.2 V,
+27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). bbcore is the
+extracted layout in every elmtx bench; the other blocks are schematics with estimated wire loads.
+The drawn core has its own sign-off (`signoff run signoff/bbcore.toml`) at tt, ss_hot and ff_cold.
+Open rows and items are listed in signoff/pending, and CI prints that list.
 
-| Row | Specification | Result | Corners | Status |
-|---|---|---|---|---|
-| Output power, top gain | at least -3 dBm | -2.91 dBm (ss_hot) to -0.09 dBm (ff_cold), -1.27 dBm at tt | all four | met on the schematic core |
-| Counter-IM3 at fLO-3fBB | at least 35 dBc | 38.6 dBc (ff_cold) to 41.7 dBc (ss_hot) | all four | met on the schematic core |
-| Wanted sideband above image | at least 28 dBc | 41.8 dBc (ff_cold) to 50.1 dBc (tt) | all four | met |
-| Supply power | at most 24 mW | 22.64 mW | tt | met |
-| Baseband DC error, 3 sigma | within 3% | -1.19% / +1.14% | tt, 30 samples | met |
-| Divider I/Q phase error, 3 sigma | within 2 degrees | within 0.80 degrees | all four, 4.7 and 5.0 GHz, 16 samples | met |
-| Divider start-up | at most 10 ns | 0.41 to 0.82 ns | all four | met |
-| Gain settings | at least 9 | 10 | all four | met |
-| Gain span | at least 24 dB | 22.96 dB (ss_hot) to 24.42 dB (ff_cold) | all four | open |
-| Gain monotonic | smallest step at least 0 dB | 1.65 dB | all four | met |
-| Gain step error | at most 1 dB | 0.90 dB (ss_cold) to 1.35 dB (ff_cold) | all four | open |
-| Image rejection, 3 sigma | at least 28 dBc | not measured | | model not built |
-| Model against transistors | within 1 dB | not measured | | model not built |
-| LO leakage (stretch) | at least 27 dBc | not measured; 53.4 to 60.3 dBc with no mismatch in the chain | | model not built |
-| O-QPSK EVM (stretch) | at most 10% | not measured | | model not built |
-| Logic bench, reset, flow | | not measured | | logic not built |
+RESULTS_TABLE
+
+## Layout
+
+![bbcore layout](doc/bbcore_layout.png)
+
+bbcore is drawn by layout/bbcore.tcl in Magic from the PDK's device generators (`make core`, which
+draws it and runs its sign-off; `make png` renders the picture). Its four mirrors' diodes and
+output units share one common-centroid array. The floorplan, the centroid argument and the checks
+are in doc/core_layout.md.
 
 ## Blocks
 
@@ -64,23 +57,31 @@ benches, not of the IP.
 
 ## Gain table
 
-design/gaintable.csv holds the ten settings, 3 dB apart and 27 dB in all. The 6 dB steps come from
-the mirror array (1, 2, 4 or 8 units) and the 3 dB steps from the mixer's load legs (RL). The driver
-tail stays at its top level (DT = 3). tools/gaintable.py writes bench/gain.spice from the table.
+design/gaintable.csv holds eleven settings over 27.5 dB. The unit steps come from the mirror array
+(1, 2, 4 or 8 units), the load steps from the mixer's load legs (RL), and the lowest step from the
+driver tail (DT = 1 at setting 0, DT = 3 elsewhere). The nominal steps are those of the design at
+tt rounded to 0.5 dB: 3 dB for the load steps, 2.5 dB for the lower unit doublings taken with a
+load step, 3.5 dB for the tail step and 2 dB for the two top steps, where the quads' output swing
+compresses the gain. tools/gaintable.py writes bench/gain.spice from the table.
 
 ## Benches
 
-Plain ngspice decks in bench/, run by `signoff`:
+Plain ngspice decks in bench/, run by `signoff`. The LO is a 4.8 GHz sine through 50 ohm on each
+side, and every bench with div2 starts it with a 2 uA, 200 ps kick into one master output.
 
-| Bench | What it runs |
-|---|---|
-| chain | whole chain, 4 MHz single-sideband tone from the joint I/Q code table at 32 MS/s, 100 ns settling, one coherent 250 ns window |
-| gain | whole chain, constant code, each gain setting over a 24-period CW window |
-| bbdc | two DACs, bbcore and the mixer at DC with complementary codes, mismatch samples |
-| divphase | div2 with the mixer as load, I/Q phase error, mismatch samples |
-| divstart | div2 from its operating point with the LO switched on |
-| drvcw, drvtwotone, drvstack, bbline | design runs that no row reads (`make runs`) |
+| Bench | What it runs | Where |
+|---|---|---|
+| chain | whole chain, 4 MHz single-sideband tone from the joint I/Q code table at 32 MS/s, 100 ns settling, one coherent 250 ns window | sign-off |
+| gain | whole chain, constant code, each gain setting over a short CW window | sign-off |
+| bbdc | two DACs, bbcore and the mixer at DC with complementary codes, mismatch samples | sign-off (both configurations) |
+| divphase | div2 with the mixer as load, I/Q phase error, mismatch samples | sign-off |
+| divstart | div2 from its operating point with the LO switched on | sign-off |
+| iqgain, mixmc, bbac | I/Q gain at the transconductors; LO feedthrough and I/Q gain and phase at the mixer output; baseband small-signal response | `make mc` |
+| bbop, arraycw | baseband operating point; output array and quad source under a CW carrier (schematic core) | `make runs` |
+| drvcw, drvtwotone, drvstack, drvin, balunac, bbline | driver power and band, counter-IM3, stack headroom, input admittance; balun alone; baseband -3fBB line | `make runs` |
 
+bench/crossings.toml adds four crossings of the supply, temperature and passive corners to the
+sign-off corners, and `make crossings` runs each block's shortest bench there (doc/crossings.md).
 tools/codetable.py searches the joint code table (bench/codetable.csv) and writes its sources
 (bench/codes.spice). tools/spectrum.py reads the waveform that the chain and bbline benches write
 and prints the line levels.
@@ -88,15 +89,17 @@ and prints the line levels.
 ## Set-up
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT,
-GNU make and Python 3 with numpy and pytest. Only the last line of a `signoff run`, SIGNOFF PASS, is
-signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+Magic and KLayout, GNU make and Python 3 with numpy and pytest. Only the last line of a
+`signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that every failure is on the list in
+signoff/pending.
 
 ```
 python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the Python tests and `signoff run` on signoff/elmtx.toml. `make typ` runs the chain
-at the typical corner, `make corners` the chain and gain benches at every corner, `make mc` the
-mismatch benches, and `make runs` the design runs. The model, the drawn core and the datasheet are
-not built yet (`make model`, `make core` and `make datasheet` say so and fail).
+`make check` runs the Python tests, draws the core and runs `signoff run` on signoff/elmtx.toml
+and signoff/bbcore.toml. `make typ` runs the chain at the typical corner, `make corners` the chain
+and gain benches at every corner, `make mc` the mismatch benches, `make runs` the design runs,
+`make crossings` the crossings and `make core` the drawn core's sign-off. The model and the
+datasheet are not built yet (`make model` and `make datasheet` say so and fail).
