@@ -1,7 +1,7 @@
 # Mismatch runs
 
 Image rejection and LO leakage come from mismatch in four places: the DAC units, the mirrors of
-bbcore, the mixer quads and the divider. We run them in four benches, each with the kit's mismatch
+bbcore, the mixer quads and the divider. We run them in five benches, each with the kit's mismatch
 models and the sample number as seed (seeds 1 to N, the same at every corner).
 
 | Bench | Circuit | Mismatch that reaches the figures | Figures |
@@ -10,10 +10,13 @@ models and the sample number as seed (seeds 1 to N, the same at every corner).
 | iqgain | as bbdc | DAC units, mirrors | I/Q gain error at the transconductor output |
 | divphase | div2, mixer as load with 0.8 mA in each quad | divider | divider I/Q phase error at its outputs |
 | mixmc | div2, bbcore fed with DC currents, mixer, driver with balun and 100 ohm | mirrors, quads, divider | LO feedthrough, I/Q gain and phase error at the mixer output |
+| bbac | bias, bbcore fed with DC currents, mixer as load | mirrors, filter resistors and capacitors | small-signal I/Q gain and phase at 4 MHz |
 
 ## Commands
 
-`make mc` runs all four benches at tt, ss_hot, ss_cold and ff_cold. bbdc and divphase take the
+`make mc` runs all five benches at tt, ss_hot, ss_cold and ff_cold. The figures below were made
+on the schematic core, before bbcore was drawn. Since then every elmtx bench simulates the
+extracted core, and the sign-off run's figures for bb_dc_error and div_phase are in the README. bbdc and divphase take the
 samples of their rows (30 and 16, divphase at 4.7 and 5.0 GHz). iqgain and mixmc have no row, so
 they get `--samples 30` and `--samples 16`. For such a bench `signoff sim` prints the range and
 sigma of each figure but no mean, so the target's last step takes the mean and the sample sigma of
@@ -154,6 +157,14 @@ the divider leaves its balanced operating point without waiting on rounding.
 The start time is counted in whole output periods (0.41 ns at 4.88 GHz). With the planted fault
 (slave latch on the master's phase) applied to a copy of the project, the tt run printed 30 ns, the
 whole window, and the row failed.
+
+## Filter pole mismatch
+
+bbac with 30 samples at tt (`signoff sim signoff/elmtx.toml bbac --corner tt --samples 30 --out
+build/mc/bbac_tt`, on the extracted core) gives the I/Q phase at 4 MHz between the I plus and Q
+plus paths a sigma of 0.017 degrees, against the plan's 0.3 degrees for filter pole mismatch.
+Its gain figure compares one side of each path, so it holds the single-ended mirror mismatch
+(0.27% sigma) and is not the differential I/Q gain error of iqgain.
 
 ## Run time
 
