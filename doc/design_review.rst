@@ -85,7 +85,7 @@ Findings of the first review
      - minor, CI time
      - Each bench states its minutes; chain time step set to 10 ps
      - one sign-off run with its fault on 8 cores
-     - 25 min wall and 149 CPU min (29.5 min and 173 CPU min in a fresh clone through the CI script, with other runs on the machine). Chain accepted time points: 69185 (tt, 1256 s), 63520 (ss_hot, 1181 s), 71172 (ss_cold, 1347 s), 81579 (ff_cold, 1493 s). Gain about 15 CPU min a corner
+     - ``bash .ci/run`` in a fresh clone on 8 cores: 49.5 min wall and 296 CPU min for the whole script, of which elmtx's spec group took 2792 s and the bbcore sign-off about 3 min. With bbcore extracted and eight runs sharing the machine, the chain took 2172 s (ss_hot) to 2787 s (ff_cold) a corner and the gain bench about 25 to 35 min, so the chain sets CI near 50 min, against the 30 min aim. The first such run stopped the chain at its old 30 min time-out; the chain and gain benches now have 60 and 45 min. The chain was not shortened
    * - R12
      - LO leakage referred to full scale instead of the filtered tone
      - minor, lo_leakage

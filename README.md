@@ -20,13 +20,41 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 
 ## Results
 
-The transistor figures come from the sign-off run (`signoff run signoff/elmtx.toml`) at tt (1.2 V,
+The transistor figures come from the sign-off runs (`signoff run signoff/elmtx.toml` and
+`signoff run signoff/bbcore.toml`) at tt (1.2 V,
 27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). bbcore is the
 extracted layout in every elmtx bench; the other blocks are schematics with estimated wire loads.
 The drawn core has its own sign-off (`signoff run signoff/bbcore.toml`) at tt, ss_hot and ff_cold.
 Open rows and items are listed in signoff/pending, and CI prints that list.
 
-RESULTS_TABLE
+Figures from the sign-off run of `bash .ci/run` in a fresh clone. signoff labels every elmtx row
+"on the schematic" because bias, dac4, div2, mixer and driver are schematics; bbcore is the
+extracted layout in each of those runs.
+
+| Row | Specification | Result | Corners | Source |
+|---|---|---|---|---|
+| Output power, top gain | at least -3 dBm | -2.37 dBm (ss_hot), -0.81 (tt), -0.22 (ss_cold), 0.19 (ff_cold) | all four | extracted core |
+| Counter-IM3 at fLO-3fBB | at least 35 dBc | 47.8 dBc (ff_cold), 48.5 (ss_cold), 51.5 (tt), 53.6 (ss_hot) | all four | extracted core |
+| Wanted sideband above image | at least 28 dBc | 40.9 dBc (ff_cold) to 48.8 dBc (tt) | all four | extracted core |
+| Supply power | at most 24 mW | 22.65 mW | tt | extracted core |
+| Baseband DC error, 3 sigma | within 3% | -1.62% / +1.51% | tt, 30 samples | extracted core |
+| Baseband DC error, drawn core alone, 3 sigma | within 3% | within -2.09% / +1.94% (ff_cold worst) | tt, ss_hot, ff_cold, 30 samples | extracted core (bbcore sign-off) |
+| Divider I/Q phase error, 3 sigma | within 2 degrees | within 0.81 degrees (ff_cold, 4.7 GHz) | all four, 4.7 and 5.0 GHz, 16 samples | schematic |
+| Divider start-up | at most 10 ns | 0.42 to 0.83 ns | all four | schematic |
+| Gain settings | at least 9 | 11 | all four | extracted core |
+| Gain span | at least 24 dB | 26.84 dB (ss_hot) to 28.31 dB (ff_cold) | all four | extracted core |
+| Gain monotonic | smallest step at least 0 dB | 1.83 dB | all four | extracted core |
+| Gain step error | at most 1 dB | 0.17 dB (tt) to 0.47 dB (ff_cold) | all four | extracted core |
+| Image rejection, 3 sigma | at least 28 dBc | not measured | | model not built |
+| Model against transistors | within 1 dB | not measured | | model not built |
+| LO leakage (stretch) | at least 27 dBc | not measured; the chain's LO line is 48.3 to 67.5 dBc below the wanted line with no mismatch | | model not built |
+| O-QPSK EVM (stretch) | at most 10% | not measured | | model not built |
+| Logic bench, reset, flow | | not measured | | logic not built |
+
+Output power holds at every corner, but with 0.63 dB to spare at ss_hot, short of the 1 dB we aim
+for. The gain table's top step fails at one crossing outside the sign-off corners (fast
+transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at
+the output trough (Driver design runs). Both are listed in signoff/pending.
 
 ## Layout
 

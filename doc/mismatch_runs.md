@@ -149,12 +149,12 @@ the divider leaves its balanced operating point without waiting on rounding.
 
 | Corner | start_ns | Command |
 |---|---|---|
-| tt | 0.816 | `signoff sim signoff/elmtx.toml divstart --corner tt` |
-| ss_hot | 0.816 | `signoff sim signoff/elmtx.toml divstart --corner ss_hot` |
-| ss_cold | 0.816 | `signoff sim signoff/elmtx.toml divstart --corner ss_cold` |
-| ff_cold | 0.408 | `signoff sim signoff/elmtx.toml divstart --corner ff_cold` |
+| tt | 0.832 | `signoff sim signoff/elmtx.toml divstart --corner tt` |
+| ss_hot | 0.832 | `signoff sim signoff/elmtx.toml divstart --corner ss_hot` |
+| ss_cold | 0.832 | `signoff sim signoff/elmtx.toml divstart --corner ss_cold` |
+| ff_cold | 0.416 | `signoff sim signoff/elmtx.toml divstart --corner ff_cold` |
 
-The start time is counted in whole output periods (0.41 ns at 4.88 GHz). With the planted fault
+The start time is counted in whole output periods (0.42 ns at the 4.8 GHz LO). The figures are those of the sign-off run, which reruns these commands' bench at every corner. With the planted fault
 (slave latch on the master's phase) applied to a copy of the project, the tt run printed 30 ns, the
 whole window, and the row failed.
 
