@@ -39,10 +39,10 @@ XMQ4 MON GQN OQN VSS sg13_lv_nmos w=24u l=0.13u ng=12
 * Each quad source follows the higher LO gate and dipped 0.12 V at every crossing at the top code.
 * 1 pF holds it within about 40 mV, which keeps the array near Vdsat + 0.1 V at ss_hot and adds
 * 0.7 dB of output at ss_hot. The array's own 0.15 pF of drain is too little.
-XCSIP OIP VSS cap_cmim w=26u l=26u
-XCSIN OIN VSS cap_cmim w=26u l=26u
-XCSQP OQP VSS cap_cmim w=26u l=26u
-XCSQN OQN VSS cap_cmim w=26u l=26u
+XCSIP OIP VSS cap_cmim w=26u l=26u $ about 1 pF, six times the array drain
+XCSIN OIN VSS cap_cmim w=26u l=26u $ about 1 pF, six times the array drain
+XCSQP OQP VSS cap_cmim w=26u l=26u $ about 1 pF, six times the array drain
+XCSQN OQN VSS cap_cmim w=26u l=26u $ about 1 pF, six times the array drain
 
 * BASE LOAD
 * 185 ohm per side, 0.37 V of drop at the 2 mA top gain current

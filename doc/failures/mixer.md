@@ -200,3 +200,13 @@ compression instead of gain. The sign-off corners do not combine fast transistor
 the gain rows hold there. Not mended yet. A fix has to lower the DC drop of the top setting at that
 crossing without costing output power at ss_hot, for example a base load that tracks the array
 current, and needs its own runs.
+
+## Chain timed out in CI
+
+The first CI run after the core was drawn stopped the chain at every corner on its 30 min
+time-out, so no chain row got a figure. The extracted core adds nodes and capacitance to the
+chain, and with eight runs sharing the machine each chain took 36 to 47 min (2172 s at ss_hot to
+2787 s at ff_cold in the next CI run). The gain bench, now eleven settings, also passed its 20 min
+time-out. We set the chain to 60 min and the gain bench to 45 min. The next CI run of `bash
+.ci/run` passed in 49.5 min. The chain itself was not shortened, so CI stays above the 30 min aim
+(design review R11).
