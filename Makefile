@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test signoff typ corners mc runs crossings codes gainbench layout core png model datasheet clean
+.PHONY: all check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model datasheet clean
 
 all: check
 
@@ -81,6 +81,13 @@ core: layout
 
 png: layout
 	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png
+
+# GAIN CONTROL LOGIC
+logic:
+	$(SIM) logic --corner tt
+
+flow:
+	$(SIM) flow --corner tt
 
 # NOT BUILT YET
 model datasheet:
