@@ -8,37 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
+# Run as a script, only tools/ is on the path, so the project root is added for the model package.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.waveform import BadWaveform, read_wrdata  # noqa: E402
+
 LOAD_OHM = 100.0
 FBB = 4e6
 WINDOW_S = 250e-9
 SETTLE_S = 100e-9
-
-
-class BadWaveform(ValueError):
-    pass
-
-
-def read_wrdata(path):
-    """Columns by name from a file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise BadWaveform(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BadWaveform(f"{path} holds no waveform")
-    names = [name.lower() for name in lines[0]]
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(names):
-            raise BadWaveform(f"{path}:{number}: {len(words)} columns where the header names {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BadWaveform(f"{path}:{number}: a value is not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BadWaveform(f"{path}: a value is not finite")
-    return dict(zip(names, data.T))
 
 
 def coherent_window(time, window=WINDOW_S, settle=SETTLE_S):

@@ -1,0 +1,311 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import oqpsk  # noqa: E402
+from model.chain import FBB, Chain, cw_pout_dbm, irr_textbook_db, tone_figures, worst  # noqa: E402
+from model.filter import fit_filter  # noqa: E402
+from model.parameters import (IDEAL_CODE_CURRENT, IDEAL_CONVERSION, IDEAL_DRIVER_GAIN, ModelError,  # noqa: E402
+                              ideal_parameters)
+from model.plot import plot_spectrum  # noqa: E402
+from model.waveform import BadWaveform, read_ac_response, read_wrdata  # noqa: E402
+from tools.codetable import read as read_code_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BENCH_TABLE = read_code_table(ROOT / "bench" / "codetable.csv")
+QUADRATURE_TABLE = read_code_table(CASES / "quadrature_table.csv")
+FREQUENCY = np.logspace(4, 8, 121)
+
+
+def sinc(x):
+    return math.sin(math.pi * x) / (math.pi * x)
+
+
+def code_lines(table):
+    """DFT of the complex codes, in codes peak, by bin."""
+    i_codes, q_codes = table
+    baseband = (np.asarray(i_codes) - 7.5) + 1j * (np.asarray(q_codes) - 7.5)
+    return np.fft.fft(baseband) / len(baseband)
+
+
+def dbm(peak_volts):
+    return 10 * math.log10(peak_volts ** 2 / (2 * 100) / 1e-3)
+
+
+def one_pole(corner_hz, gain=7.6):
+    return gain / (1 + 1j * FREQUENCY / corner_hz)
+
+
+# TONE LINES
+def test_known_power_tone():
+    # wanted line = codes x A a code x ZOH sinc x V/A x driver gain, into 100 ohm
+    wanted_codes = abs(code_lines(BENCH_TABLE)[1])
+    current = wanted_codes * IDEAL_CODE_CURRENT * sinc(1 / 8)
+    figures = tone_figures(ideal_parameters(), BENCH_TABLE)
+    assert figures["pout_dbm"] == pytest.approx(dbm(current * IDEAL_CONVERSION * IDEAL_DRIVER_GAIN), abs=0.01)
+    assert figures["tone_ua"] == pytest.approx(1e6 * current, rel=1e-3)
+
+
+def test_tone_reads_the_bench_table_by_default():
+    assert tone_figures(ideal_parameters()) == tone_figures(ideal_parameters(), BENCH_TABLE)
+
+
+def test_filter_loss_at_the_tone():
+    # A single pole at 10 MHz scales the 4 MHz line by |H(4 MHz)| exactly in the steady state.
+    response = abs(1 / (1 + 4j / 10))
+    flat = tone_figures(ideal_parameters(), BENCH_TABLE)
+    filtered = tone_figures(ideal_parameters(filter_frequency=FREQUENCY, filter_i=one_pole(10e6),
+                                             filter_q=one_pole(10e6)), BENCH_TABLE)
+    assert filtered["tone_ua"] == pytest.approx(flat["tone_ua"] * response, rel=1e-3)
+    assert filtered["pout_dbm"] - flat["pout_dbm"] == pytest.approx(20 * math.log10(response), abs=0.01)
+
+
+def test_tone_is_periodic_with_a_slow_pole():
+    # Half the response settles in 0.8 us, far longer than the window, so only an exact
+    # periodic state gives the line of |H(4 MHz)|.
+    response = 3.8 / (1 + 1j * FREQUENCY / 200e3) + 3.8 / (1 + 1j * FREQUENCY / 20e6)
+    at_tone = abs(0.5 / (1 + 4e6j / 200e3) + 0.5 / (1 + 4e6j / 20e6))
+    flat = tone_figures(ideal_parameters(), BENCH_TABLE)
+    filtered = tone_figures(ideal_parameters(filter_frequency=FREQUENCY, filter_i=response, filter_q=response),
+                            BENCH_TABLE)
+    assert filtered["tone_ua"] == pytest.approx(flat["tone_ua"] * at_tone, rel=1e-3)
+    fitted = fit_filter(FREQUENCY, response)
+    currents = ideal_parameters().code_current_i[BENCH_TABLE[0]] + 1e-4
+    start = fitted.periodic_state(currents, 1 / 32e6)
+    _, end = fitted.held(currents, 1 / 32e6, 4, start)
+    assert end == pytest.approx(start, rel=1e-9)
+
+
+def test_cw_power_of_static_codes():
+    # I at 15 and Q at 7: 7.5 and -0.5 codes of current
+    volts = abs(7.5 - 0.5j) * IDEAL_CODE_CURRENT * IDEAL_CONVERSION * IDEAL_DRIVER_GAIN
+    assert cw_pout_dbm(ideal_parameters(), 15, 7) == pytest.approx(dbm(volts), abs=0.001)
+
+
+def test_driver_compression_and_range():
+    levels = np.array([0.0, 0.1, 0.2])
+    gain = IDEAL_DRIVER_GAIN * np.array([1.0, 1.0, 0.5]) * np.exp(1j * np.array([0.0, 0.0, 0.3]))
+    parameters = ideal_parameters(driver_input_v=levels, driver_gain=gain)
+    chain = Chain(parameters)
+    assert abs(chain.driver(np.array([0.15]))[0]) == pytest.approx(0.15 * 0.75 * IDEAL_DRIVER_GAIN)
+    assert np.angle(chain.driver(np.array([0.15]))[0]) == pytest.approx(0.15)
+    chain.driver(np.array([0.219]))
+    with pytest.raises(ModelError, match="beyond the measured"):
+        chain.driver(np.array([0.221]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_45_degree_phase_error(sign):
+    # The table's Q is its I two samples later, so with exact quadrature it has no image at all.
+    exact = tone_figures(ideal_parameters(), QUADRATURE_TABLE)
+    assert exact["irr_dbc"] > 150
+    parameters = ideal_parameters(conversion_q=1j * IDEAL_CONVERSION * np.exp(1j * math.radians(sign * 45)))
+    figures = tone_figures(parameters, QUADRATURE_TABLE)
+    assert irr_textbook_db(1.0, 45.0) == pytest.approx(7.66, abs=0.005)
+    assert figures["irr_dbc"] == pytest.approx(irr_textbook_db(1.0, 45.0), abs=0.05)
+
+
+def test_known_gain_error():
+    parameters = ideal_parameters(conversion_q=1j * IDEAL_CONVERSION * 1.1)
+    figures = tone_figures(parameters, QUADRATURE_TABLE)
+    assert figures["irr_dbc"] == pytest.approx(irr_textbook_db(1.1, 0.0), abs=0.05)
+    assert 25 < figures["irr_dbc"] < 27
+
+
+def test_swapping_i_and_q_moves_the_tone_to_the_image():
+    normal = tone_figures(ideal_parameters(), BENCH_TABLE)
+    swapped = tone_figures(ideal_parameters(conversion_i=1j * IDEAL_CONVERSION, conversion_q=IDEAL_CONVERSION),
+                           BENCH_TABLE)
+    assert normal["irr_dbc"] > 45
+    assert swapped["irr_dbc"] == pytest.approx(-normal["irr_dbc"], abs=0.01)
+    swapped_codes = tone_figures(ideal_parameters(), BENCH_TABLE[::-1])
+    assert swapped_codes["irr_dbc"] < -45
+
+
+def test_ideal_counter_im3_from_the_codes():
+    # The hold weights each line by sinc(f / 32 MHz).
+    lines = code_lines(BENCH_TABLE)
+    expected = 20 * math.log10(abs(lines[1]) * sinc(1 / 8) / (abs(lines[-3]) * sinc(3 / 8)))
+    figures = tone_figures(ideal_parameters(), BENCH_TABLE)
+    assert figures["cim3_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["cim3_dbc"] > 52
+
+
+def test_lo_leakage_from_offset_and_feedthrough():
+    offset = 2e-6
+    feedthrough = 1e-3
+    wanted = abs(code_lines(BENCH_TABLE)[1]) * IDEAL_CODE_CURRENT * sinc(1 / 8) * IDEAL_CONVERSION
+    parameters = ideal_parameters(code_current_i=ideal_parameters().code_current_i + offset, feedthrough=feedthrough)
+    carrier = abs(offset * IDEAL_CONVERSION + feedthrough)
+    assert tone_figures(parameters, BENCH_TABLE)["lo_leakage_dbc"] == pytest.approx(20 * math.log10(wanted / carrier),
+                                                                                   abs=0.01)
+
+
+# WORST CORNER
+@pytest.mark.parametrize("order", [["tt", "ss_hot", "ff_cold"], ["ff_cold", "ss_hot", "tt"]])
+def test_worst_corner_in_both_orders(order):
+    values = {"tt": -0.8, "ss_hot": -2.4, "ff_cold": 0.2}
+    ordered = {corner: values[corner] for corner in order}
+    assert worst(ordered, "min") == ("ss_hot", -2.4)
+    assert worst(ordered, "max") == ("ff_cold", 0.2)
+
+
+def test_worst_corner_refuses_missing_values():
+    with pytest.raises(ModelError):
+        worst({"tt": 1.0, "ss_hot": float("nan")}, "min")
+    with pytest.raises(ModelError):
+        worst({}, "max")
+    with pytest.raises(ModelError):
+        worst({"tt": 1.0}, "least")
+
+
+# FILTER FIT
+def test_fit_finds_the_poles():
+    s = 2j * np.pi * FREQUENCY
+    natural, quality, real = 2 * np.pi * 11e6, 0.6, 2 * np.pi * 80e6
+    response = -7.6 * natural ** 2 / (s ** 2 + s * natural / quality + natural ** 2) / (1 + s / real)
+    fitted = fit_filter(FREQUENCY, response)
+    expected = np.concatenate([np.roots([1, natural / quality, natural ** 2]), [-real]])
+    assert fitted.order == 3
+    assert np.sort_complex(fitted.poles) == pytest.approx(np.sort_complex(expected), rel=1e-6)
+    assert fitted.response(FREQUENCY) == pytest.approx(-response / 7.6, abs=1e-6)
+
+
+def test_held_step_of_one_pole():
+    # A step held from t = 0: 1 - exp(-t / tau) at every point of the grid, the first point at 0.
+    fitted = fit_filter(FREQUENCY, one_pole(10e6))
+    output, _ = fitted.held([0.0, 1.0, 1.0], 1 / 32e6, 8, state=np.zeros(1))
+    time = np.arange(16) / (32e6 * 8)
+    assert output[0] == pytest.approx(np.zeros(8), abs=1e-9)
+    assert output[1:].ravel() == pytest.approx(1 - np.exp(-2 * np.pi * 10e6 * time), abs=2e-4)
+
+
+def test_poor_fit_fails():
+    phases = np.random.default_rng(7).uniform(0, 2 * np.pi, len(FREQUENCY))
+    with pytest.raises(ModelError, match="no stable fit"):
+        fit_filter(FREQUENCY, np.exp(1j * phases))
+
+
+def test_parameters_are_checked():
+    with pytest.raises(ModelError, match="code_current_i"):
+        ideal_parameters(code_current_i=np.zeros(15))
+    with pytest.raises(ModelError, match="filter_frequency"):
+        ideal_parameters(filter_frequency=FREQUENCY[::-1], filter_i=np.ones(121), filter_q=np.ones(121))
+    with pytest.raises(ModelError, match="codes lie"):
+        cw_pout_dbm(ideal_parameters(), 16, 0)
+
+
+# WAVEFORM FILES
+def test_ac_file_reads_complex_columns():
+    frequency, response = read_ac_response(CASES / "ac_pole.txt", "i(vsip)")
+    assert response == pytest.approx(7.5 / (1 + 1j * frequency / 10e6), rel=1e-6)
+    fitted = fit_filter(frequency, response)
+    assert fitted.poles_hz == pytest.approx([-10e6], rel=1e-4)
+
+
+def test_truncated_file_fails():
+    path = CASES / "ac_truncated.txt"
+    with pytest.raises(BadWaveform, match="ac_truncated.txt ends in the middle of a line"):
+        read_wrdata(path)
+
+
+def test_garbled_file_fails():
+    path = CASES / "ac_garbled.txt"
+    with pytest.raises(BadWaveform, match=r"ac_garbled.txt:10: a value is not a number"):
+        read_ac_response(path, "i(vsip)")
+
+
+def test_ac_file_needs_its_vector(tmp_path):
+    with pytest.raises(BadWaveform, match="needs the columns frequency and i\\(vsqp\\)"):
+        read_ac_response(CASES / "ac_pole.txt", "i(vsqp)")
+    with pytest.raises(BadWaveform, match="is missing"):
+        read_ac_response(tmp_path / "bbac.txt", "i(vsip)")
+
+
+# O-QPSK EVM
+def test_chip_table():
+    # Symbols 0, 1, 8 and 15 as typed from the standard's symbol-to-chip table
+    table = ["".join(map(str, row)) for row in oqpsk.chip_table()]
+    assert table[0] == "11011001110000110101001000101110"
+    assert table[1] == "11101101100111000011010100100010"
+    assert table[8] == "10001100100101100000011101111011"
+    assert table[15] == "11001001011000000111011110111000"
+    assert len(oqpsk.chips()) >= 1000
+
+
+def chip_reference(chip_values):
+    # I chips peak on the real axis, Q chips on the imaginary one
+    polar = 2.0 * chip_values - 1
+    return np.where(np.arange(len(polar)) % 2 == 0, polar, 1j * polar)
+
+
+def code_domain_evm(q_gain=1.0):
+    """EVM of the codes held at each chip instant, after the best complex gain."""
+    chip_values = oqpsk.chips()
+    codes_i, codes_q = oqpsk.codes(chip_values)
+    index = (np.arange(len(chip_values)) + 1 + oqpsk.LEAD_CHIPS) * 16
+    measured = (codes_i[index] - 7.5) + 1j * q_gain * (codes_q[index] - 7.5)
+    reference = chip_reference(chip_values)
+    gain = np.vdot(measured, reference) / np.vdot(measured, measured)
+    return 100 * np.sqrt(np.sum(np.abs(gain * measured - reference) ** 2) / len(reference))
+
+
+def test_half_sine_at_the_chip_peaks():
+    chip_values = oqpsk.chips()
+    envelope = oqpsk.half_sine(chip_values, oqpsk.sampling_instants(len(chip_values)))
+    assert envelope == pytest.approx(chip_reference(chip_values), abs=1e-12)
+
+
+def test_ideal_evm_is_the_code_quantisation():
+    # A 16-level code has no zero, so every half-sine crossing is half a code off.
+    figures = oqpsk.evm_pct(ideal_parameters())
+    assert figures["evm_signal_pct"] == pytest.approx(code_domain_evm(), abs=0.01)
+    assert 7.0 < figures["evm_pct"] < 8.0
+    assert figures["evm_noise_pct"] == 0
+
+
+def test_evm_grows_with_gain_imbalance():
+    ideal = oqpsk.evm_pct(ideal_parameters())["evm_pct"]
+    figures = oqpsk.evm_pct(ideal_parameters(conversion_q=1j * IDEAL_CONVERSION * 1.2))
+    assert figures["evm_signal_pct"] == pytest.approx(code_domain_evm(q_gain=1.2), abs=0.05)
+    # 20% of Q gain leaves about 9% of error at the peaks after the best gain
+    assert figures["evm_pct"] == pytest.approx(math.hypot(ideal, 100 * 0.2 / 2.2), abs=0.5)
+
+
+def test_evm_noise_estimate():
+    density = 4e-8
+    figures = oqpsk.evm_pct(ideal_parameters(noise_i=density, noise_q=density))
+    # Both paths over 1 MHz each, against a peak of 6.5 to 7.5 codes
+    noise_current = density * math.sqrt(2 * 1e6)
+    assert noise_current / (7.5 * IDEAL_CODE_CURRENT) < figures["evm_noise_pct"] / 100
+    assert figures["evm_noise_pct"] / 100 < noise_current / (6.5 * IDEAL_CODE_CURRENT)
+    assert figures["evm_pct"] == pytest.approx(math.hypot(figures["evm_signal_pct"], figures["evm_noise_pct"]))
+
+
+def test_evm_with_a_filter_finds_its_delay():
+    figures = oqpsk.evm_pct(ideal_parameters(filter_frequency=FREQUENCY, filter_i=one_pole(10e6),
+                                             filter_q=one_pole(10e6)))
+    # A 10 MHz pole delays the half-sine by close to its time constant, 15.9 ns.
+    assert 12 < figures["delay_ns"] < 20
+    assert figures["evm_signal_pct"] < code_domain_evm()
+
+
+# SPECTRUM PICTURE
+def test_spectrum_png(tmp_path):
+    import matplotlib.image
+
+    path = plot_spectrum(tmp_path / "spectrum.png", ideal_parameters())
+    assert matplotlib.image.imread(path).shape[:2] == (360, 640)
+
+
+def test_spectrum_from_an_envelope(tmp_path):
+    envelope = Chain(ideal_parameters()).tone(QUADRATURE_TABLE)
+    assert envelope.line(FBB) == pytest.approx(envelope.line(FBB, envelope.output))
+    plot_spectrum(tmp_path / "spectrum.png", envelope)
+    assert (tmp_path / "spectrum.png").stat().st_size > 5000
