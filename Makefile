@@ -4,22 +4,26 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test signoff typ corners mc runs crossings codes gainbench layout core png model datasheet clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout core png model datasheet clean
 
 all: check
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TEST COMMAND
 check: test signoff
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: deps layout
 	signoff run $(CONFIG)
 	signoff run signoff/bbcore.toml
 
 # DESIGN RUNS
-typ: layout
+typ: deps layout
 	$(SIM) chain --corner tt
 
 corners: layout
@@ -82,8 +86,14 @@ core: layout
 png: layout
 	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png
 
+# DATASHEET
+SIGNOFF_BUILD ?= build/signoff
+
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --signoff $(SIGNOFF_BUILD) --readme
+
 # NOT BUILT YET
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

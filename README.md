@@ -20,41 +20,69 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 
 ## Results
 
-The transistor figures come from the sign-off runs (`signoff run signoff/elmtx.toml` and
-`signoff run signoff/bbcore.toml`) at tt (1.2 V,
-27 C), ss_hot (1.14 V, 85 C), ss_cold (1.14 V, -40 C) and ff_cold (1.26 V, -40 C). bbcore is the
-extracted layout in every elmtx bench; the other blocks are schematics with estimated wire loads.
-The drawn core has its own sign-off (`signoff run signoff/bbcore.toml`) at tt, ss_hot and ff_cold.
-Open rows and items are listed in signoff/pending, and CI prints that list.
+<!-- results: written by make datasheet (tools/datasheet.py) from the last sign-off run; edit the generator, not this table -->
 
-Figures from the sign-off run of `bash .ci/run` in a fresh clone. signoff labels every elmtx row
-"on the schematic" because bias, dac4, div2, mixer and driver are schematics; bbcore is the
-extracted layout in each of those runs.
+| Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Wanted sideband above image, whole chain, typical corner | at least 28 | 48.79 | 48.79 | 48.79 | dBc | met | extracted layout |
+| Wanted sideband above image, whole chain, every corner | at least 28 | 40.9 | 48.79 | 48.79 | dBc | met | extracted layout |
+| Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.367 | -0.8076 | 0.1912 | dBm | met | extracted layout |
+| Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.77 | 51.51 | 53.63 | dBc | met | extracted layout |
+| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 |  |  |  | dBc | not run | model |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.615 | -1.615 to 1.507 | 1.507 | % | met | extracted layout |
+| Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.763 | -0.7245 to 0.7154 | 0.811 | deg | met | schematic |
+| Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | extracted layout |
+| Gain table span, lowest to highest setting | at least 24 | 26.84 | 27.76 | 28.31 | dB | met | extracted layout |
+| Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.826 | 1.903 | 2.067 | dB | met | extracted layout |
+| Largest step error against the gain table's nominal step | at most 1 | 0.1726 | 0.1726 | 0.4659 | dB | met | extracted layout |
+| Supply power at the top gain setting during the tone | at most 24 | 22.65 | 22.65 | 22.65 | mW | met | extracted layout |
+| Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | schematic |
+| Model against transistors, CW output power at the top gain setting | -1 to 1 |  |  |  | dB | not run | model |
+| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 |  |  |  | dBc | not run (stretch) | model |
+| O-QPSK EVM at the worst corner (model) | at most 10 |  |  |  | % | not run (stretch) | model |
+| Self-checking gain-control bench against its model, failed checks | at most 0 |  |  |  |  | not run | RTL |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not run | RTL |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | routed layout |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | routed layout |
+| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  | not run | routed layout |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -2.091 | -1.615 to 1.507 | 1.94 | % | met | extracted layout |
 
-| Row | Specification | Result | Corners | Source |
-|---|---|---|---|---|
-| Output power, top gain | at least -3 dBm | -2.37 dBm (ss_hot), -0.81 (tt), -0.22 (ss_cold), 0.19 (ff_cold) | all four | extracted core |
-| Counter-IM3 at fLO-3fBB | at least 35 dBc | 47.8 dBc (ff_cold), 48.5 (ss_cold), 51.5 (tt), 53.6 (ss_hot) | all four | extracted core |
-| Wanted sideband above image | at least 28 dBc | 40.9 dBc (ff_cold) to 48.8 dBc (tt) | all four | extracted core |
-| Supply power | at most 24 mW | 22.65 mW | tt | extracted core |
-| Baseband DC error, 3 sigma | within 3% | -1.62% / +1.51% | tt, 30 samples | extracted core |
-| Baseband DC error, drawn core alone, 3 sigma | within 3% | within -2.09% / +1.94% (ff_cold worst) | tt, ss_hot, ff_cold, 30 samples | extracted core (bbcore sign-off) |
-| Divider I/Q phase error, 3 sigma | within 2 degrees | within 0.81 degrees (ff_cold, 4.7 GHz) | all four, 4.7 and 5.0 GHz, 16 samples | schematic |
-| Divider start-up | at most 10 ns | 0.42 to 0.83 ns | all four | schematic |
-| Gain settings | at least 9 | 11 | all four | extracted core |
-| Gain span | at least 24 dB | 26.84 dB (ss_hot) to 28.31 dB (ff_cold) | all four | extracted core |
-| Gain monotonic | smallest step at least 0 dB | 1.83 dB | all four | extracted core |
-| Gain step error | at most 1 dB | 0.17 dB (tt) to 0.47 dB (ff_cold) | all four | extracted core |
-| Image rejection, 3 sigma | at least 28 dBc | not measured | | model not built |
-| Model against transistors | within 1 dB | not measured | | model not built |
-| LO leakage (stretch) | at least 27 dBc | not measured; the chain's LO line is 48.3 to 67.5 dBc below the wanted line with no mismatch | | model not built |
-| O-QPSK EVM (stretch) | at most 10% | not measured | | model not built |
-| Logic bench, reset, flow | | not measured | | logic not built |
+<!-- end of results -->
 
-Output power holds at every corner, but with 0.63 dB to spare at ss_hot, short of the 1 dB we aim
-for. The gain table's top step fails at one crossing outside the sign-off corners (fast
+The table is written by `make datasheet` from the last runs of `signoff run signoff/elmtx.toml` and
+`signoff run signoff/bbcore.toml`, and doc/datasheet.md holds the same table with the run, the
+corners, the gain table at each corner, the mismatch samples and the area. The elmtx rows run at
+tt, ss_hot, ss_cold and ff_cold, and the drawn core's own row at tt, ss_hot and ff_cold. bbcore is
+the extracted layout in every elmtx bench that holds it, and the other blocks are schematics with
+estimated wire loads. For that reason signoff labels every elmtx row "on the schematic", and the
+Source column says which netlist each figure comes from.
+
+Output power holds at every corner, but with less than the 1 dB of margin that we aim for at
+ss_hot. The gain table's top step fails at one crossing outside the sign-off corners (fast
 transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at
-the output trough (Driver design runs). Both are listed in signoff/pending.
+the output trough (Driver design runs). These and every other open row and item are listed in
+signoff/pending, and CI prints that list.
+
+## Set-up
+
+```
+make typ
+make check
+```
+
+`make typ` runs the main job, the whole chain at tt. `make check` runs the Python tests, draws the
+core and runs the whole sign-off (`signoff run` on signoff/elmtx.toml and signoff/bbcore.toml, about 50 minutes). Both
+first install the Python packages of requirements.txt (`make deps`). The rest must already be on
+the machine:
+
+- the `signoff` sign-off tool, which the project needs for every check
+- ngspice 45, with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk)
+- Magic and KLayout, which draw and check the core
+- GNU make and Python 3.11 or later with pip
+- for the gain-control logic, once it lands: Icarus Verilog, Yosys and OpenROAD-flow-scripts
+
+Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every
+failure is on the list in signoff/pending.
 
 ## Layout
 
@@ -114,20 +142,10 @@ tools/codetable.py searches the joint code table (bench/codetable.csv) and write
 (bench/codes.spice). tools/spectrum.py reads the waveform that the chain and bbline benches write
 and prints the line levels.
 
-## Set-up
+## Make targets
 
-The project needs the `signoff` sign-off tool, ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT,
-Magic and KLayout, GNU make and Python 3 with numpy and pytest. Only the last line of a
-`signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that every failure is on the list in
-signoff/pending.
-
-```
-python3 -m pip install -r requirements.txt
-make check
-```
-
-`make check` runs the Python tests, draws the core and runs `signoff run` on signoff/elmtx.toml
-and signoff/bbcore.toml. `make typ` runs the chain at the typical corner, `make corners` the chain
-and gain benches at every corner, `make mc` the mismatch benches, `make runs` the design runs,
-`make crossings` the crossings and `make core` the drawn core's sign-off. The model and the
-datasheet are not built yet (`make model` and `make datasheet` say so and fail).
+`make corners` runs the chain and gain benches at every corner, `make mc` the mismatch benches,
+`make runs` the design runs, `make crossings` the crossings and `make core` the drawn core's
+sign-off. `make datasheet` writes doc/datasheet.md, its pictures and the results table above from
+the sign-off runs in build/signoff (`make datasheet SIGNOFF_BUILD=DIR` reads them from DIR). The
+model is not built yet (`make model` says so and fails).
