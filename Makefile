@@ -4,22 +4,26 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model datasheet clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model datasheet clean
 
 all: check
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TEST COMMAND
 check: test signoff
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: deps layout
 	signoff run $(CONFIG)
 	signoff run signoff/bbcore.toml
 
 # DESIGN RUNS
-typ: layout
+typ: deps layout
 	$(SIM) chain --corner tt
 
 corners: layout
@@ -89,9 +93,16 @@ logic:
 flow:
 	$(SIM) flow --corner tt
 
-# NOT BUILT YET
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# DATASHEET
+SIGNOFF_BUILD ?= build/signoff
+
+datasheet: deps
+	$(PYTHON) tools/datasheet.py --signoff $(SIGNOFF_BUILD) --readme
+
+# ERROR-AND-NOISE MODEL
+# The model bench at one corner, with its block runs; the sign-off runs it at every corner and sample.
+model: deps layout
+	$(SIM) model --corner tt
 
 clean:
 	rm -rf build
