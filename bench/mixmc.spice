@@ -23,7 +23,8 @@ RSN srcn lon 50
 
 * BASEBAND CURRENTS
 * The DAC outputs at the centre code, 125 uA each, with a differential DC step of bbi in I or bbq
-* in Q. 70 uA is the code table's tone peak (7 codes).
+* in Q. 70 uA is half the code table's tone peak: a code moves 20 uA of differential current, and the
+* peak is 6.96 codes.
 IIIP vdd iip {125u + bbi/2}
 IIIN vdd iin {125u - bbi/2}
 IIQP vdd iqp {125u + bbq/2}

@@ -58,7 +58,12 @@ class Chain:
 
     def code_currents(self, codes_i, codes_q):
         codes_i, codes_q = _codes(codes_i), _codes(codes_q)
-        return self.parameters.code_current_i[codes_i], self.parameters.code_current_q[codes_q]
+        current_i = self.parameters.code_current_i[codes_i]
+        current_q = self.parameters.code_current_q[codes_q]
+        if np.any(np.isnan(current_i)) or np.any(np.isnan(current_q)):
+            unmeasured = sorted({int(code) for code in codes_i[np.isnan(current_i)]} | {int(code) for code in codes_q[np.isnan(current_q)]})
+            raise ModelError(f"{self.parameters.corner}: codes {unmeasured} were not measured in this run")
+        return current_i, current_q
 
     def driver(self, driver_input):
         """Output envelope at the load, the driver's gain taken at each input amplitude."""

@@ -10,11 +10,12 @@ class ModelError(ValueError):
     pass
 
 
-def _real_array(name, values, length=None):
+def _real_array(name, values, length=None, unmeasured=False):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or (length is not None and len(array) != length):
         raise ModelError(f"{name} must be a list of {length or 'several'} numbers")
-    if not np.all(np.isfinite(array)):
+    finite = np.isfinite(array) | (np.isnan(array) if unmeasured else False)
+    if not np.all(finite):
         raise ModelError(f"{name} holds a value that is not finite")
     return array
 
@@ -43,7 +44,7 @@ def _rising(name, array):
 @dataclass
 class BlockParameters:
     corner: str
-    code_current_i: np.ndarray  # A, differential, codes 0 to 15
+    code_current_i: np.ndarray  # A, differential, codes 0 to 15, NaN where a run left a code out
     code_current_q: np.ndarray
     filter_frequency: np.ndarray  # Hz
     filter_i: np.ndarray  # quad current over DAC current, any scale
@@ -57,8 +58,8 @@ class BlockParameters:
     noise_q: float = 0.0
 
     def __post_init__(self):
-        self.code_current_i = _real_array("code_current_i", self.code_current_i, CODES)
-        self.code_current_q = _real_array("code_current_q", self.code_current_q, CODES)
+        self.code_current_i = _real_array("code_current_i", self.code_current_i, CODES, unmeasured=True)
+        self.code_current_q = _real_array("code_current_q", self.code_current_q, CODES, unmeasured=True)
         self.filter_frequency = _real_array("filter_frequency", self.filter_frequency)
         _rising("filter_frequency", self.filter_frequency)
         if self.filter_frequency[0] <= 0:

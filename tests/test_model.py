@@ -201,6 +201,19 @@ def test_parameters_are_checked():
         cw_pout_dbm(ideal_parameters(), 16, 0)
 
 
+def test_codes_left_out_of_a_run():
+    # a mismatch sample measures only the tone's code pairs
+    parameters = ideal_parameters()
+    currents = parameters.code_current_i.copy()
+    currents[4] = np.nan
+    parameters = ideal_parameters(code_current_i=currents)
+    assert tone_figures(parameters)["pout_dbm"] == pytest.approx(tone_figures(ideal_parameters())["pout_dbm"])
+    with pytest.raises(ModelError, match=r"codes \[4\] were not measured"):
+        cw_pout_dbm(parameters, 4, 7)
+    with pytest.raises(ModelError, match="not finite"):
+        ideal_parameters(code_current_i=np.where(np.arange(16) == 4, np.inf, currents))
+
+
 # WAVEFORM FILES
 def test_ac_file_reads_complex_columns():
     frequency, response = read_ac_response(CASES / "ac_pole.txt", "i(vsip)")

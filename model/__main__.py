@@ -1,0 +1,65 @@
+"""The model bench: block runs at the corner or sample that signoff asks for, then the model's figures."""
+
+import sys
+
+import numpy as np
+
+from model import runs
+from model.chain import Chain, cw_pout_dbm, tone_figures
+from model.oqpsk import evm_pct
+from model.plot import plot_spectrum
+from model.waveform import BadWaveform
+
+CW_CODES = (14, 7)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def evaluate(context, parameters, responses, nominal):
+    chain = Chain(parameters)
+    figures = tone_figures(chain)
+    ratio = parameters.conversion_q / parameters.conversion_i
+    figures["mixer_gain_error_pct"] = 100 * (abs(ratio) - 1)
+    figures["mixer_phase_error_deg"] = np.degrees(np.angle(ratio)) - 90
+    figures["fit_poles"] = len(chain.filter_i.poles)
+    if not nominal:
+        return {name: figures[name] for name in
+                ("irr_dbc", "lo_leakage_dbc", "tone_ua", "mixer_gain_error_pct", "mixer_phase_error_deg")}
+
+    # CW AGAINST THE WHOLE CHAIN
+    figures["cw_model_dbm"] = cw_pout_dbm(chain, *CW_CODES)
+    figures["cw_chain_dbm"] = runs.chain_cw_dbm(context, *CW_CODES)
+    figures["pout_error_db"] = figures["cw_model_dbm"] - figures["cw_chain_dbm"]
+
+    # TONE LOSS AT EACH MIRROR WIDTH
+    for width, (frequency, response_i, response_q) in responses.items():
+        at_tone = np.interp(np.log(4e6), np.log(frequency), np.abs(response_i))
+        figures[f"filter_loss_w{width}_db"] = 20 * np.log10(abs(response_i[0]) / at_tone)
+
+    # EVM AND NOISE
+    evm = evm_pct(chain)
+    figures.update({name: evm[name] for name in ("evm_pct", "evm_signal_pct", "evm_noise_pct")})
+    figures["noise_i_pa_rthz"] = 1e12 * parameters.noise_i
+    figures["noise_q_pa_rthz"] = 1e12 * parameters.noise_q
+    plot_spectrum(context.folder / "spectrum.png", chain)
+    return figures
+
+
+def main():
+    try:
+        context = runs.Context.from_environment()
+        nominal = context.sample is None
+        parameters, responses, cases = runs.block_parameters(context, full=nominal)
+        figures = evaluate(context, parameters, responses, nominal)
+    except (runs.RunError, BadWaveform, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        report(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

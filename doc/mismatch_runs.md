@@ -59,7 +59,7 @@ mismatch is in bbdc and iqgain already. The mixer runs at the top load setting i
 DT = 3, loaded by the balun and 100 ohm. Zero-volt sources read the DC current into each quad.
 
 The deck runs three transients from the operating point: no baseband step, then a 70 uA
-differential step at the I diodes (the code table's tone peak of 7 codes), then the same at Q. Each
+differential step at the I diodes (half the code table's tone peak of 139 uA), then the same at Q. Each
 reads the 2.4 GHz phasor of MOP-MON over eight output periods after 4 ns. A step's line is its
 phasor less that of the run without a step, and the 2.4 GHz line from a DC step in one path has the
 amplitude of the wanted line of a tone with that peak. The figures are

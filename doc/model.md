@@ -72,18 +72,36 @@ The test that checks this value (`make test`) compares the chain with the codes 
 
 ## Parameters
 
-Every parameter comes from block runs at the corner. Currents are differential, voltages are
-differential peak.
+Every parameter comes from block runs at the corner, and in a mismatch sample from runs of that
+sample. Currents are differential, voltages are differential peak. The decks are in model/decks,
+and `python3 -m model` runs them through the header and netlist that signoff gives the bench, so
+bbcore is its extracted layout there.
 
-| Parameter | Unit | Measured as |
-|---|---|---|
-| code_current_i, code_current_q | A, 16 each | DC current into each path's quads at every code, DACs and bbcore at the top setting, offset and DAC unit mismatch included |
-| filter_frequency | Hz | the AC run's points, about 10 kHz to 100 MHz |
-| filter_i, filter_q | any scale | small-signal quad current over DAC current of each path, bbcore at the top setting with the mixer as load |
-| conversion_i, conversion_q | V/A | the 2.4 GHz line at the driver input for a DC current step into one path, over the step measured into its quads |
-| feedthrough | V | the 2.4 GHz line at the driver input with no step, less the part that the measured quad offsets give |
-| driver_input_v, driver_gain | V, complex | CW runs of the driver with balun and 100 ohm at rising input amplitudes, output line over input line |
-| noise_i, noise_q | A/sqrt(Hz) | .noise of the core's output current in each path |
+| Parameter | Unit | Deck | Measured as |
+|---|---|---|---|
+| code_current_i, code_current_q | A, 16 each | core | DC current into each path's quads at each code pair, two DACs, bias and bbcore at the top setting with the mixer as load, offset and DAC unit mismatch included |
+| filter_frequency, filter_i, filter_q | Hz, any scale | filter | small-signal quad current over DAC current of each path at mirror widths 0, 1, 3 and 7, 10 kHz to 100 MHz; the model uses width 7 |
+| conversion_i, conversion_q | V/A | mixer | the 2.4 GHz line at the driver input for a DC step of 140 uA (the tone's peak) at one path's diodes, over the step measured into its quads |
+| feedthrough | V | mixer | the 2.4 GHz line at the driver input with no step, less the part that the measured quad offsets give |
+| driver_input_v, driver_gain | V, complex | mixer | the lines at the driver input and at the 100 ohm load for steps of 140 and 168 uA in I, output over input |
+| noise_i, noise_q | A/sqrt(Hz) | filter | .noise of each path's quad current, rms over 100 kHz to 3 MHz |
+
+The core deck holds the DAC clock low and sets each DAC slave latch for the operating point of
+each code pair, so the filters have settled by definition. The nominal run takes all sixteen codes
+on both paths. A mismatch sample takes only the eight (I, Q) pairs of the tone's code table and
+leaves the other codes unmeasured, which the model refuses to use.
+
+The mixer deck restarts the divider (with the 2 uA kick of the other benches) for each step and
+reads the lines over the last output periods. The nominal run uses 11 ns runs at a 2 ps step and
+eight periods. A mismatch sample uses 4.5 ns runs at a 3 ps step and five periods, because
+it needs only the ratios (image and LO leakage), and its driver gain is left flat. Each case's
+divider output phase is compared with that of the run without a step, and a run whose divider
+started in the other state fails.
+
+The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
+held at I = 14 and Q = 7, after the same latch set-up, and reads the carrier line at the load over
+the last twenty output periods of 16 ns. pout_error_db is the model's CW output power for those
+codes less that of the chain.
 
 The model rejects a driver input that goes more than 10% beyond the highest measured amplitude,
 because the gain beyond the curve is unknown.
@@ -91,8 +109,8 @@ because the gain beyond the curve is unknown.
 ## What the model leaves out
 
 - AM-PM and compression beyond the measured driver curve.
-- The mixer's own nonlinearity. C_I and C_Q are small-signal conversions from DC steps, so the
-  quads' compression at the tone's peaks is not in the model.
+- The mixer's own nonlinearity below the tone's peak. C_I and C_Q are taken from DC steps as large
+  as the tone's peak and used at every level.
 - Noise in the time domain. ngspice has no periodic noise analysis, so the noise is an estimate
   from .noise at the operating point, and the LO's switching of that noise is not modelled.
 - Frequency dependence of the conversion and of the driver across the 4 MHz offsets. Both are
