@@ -1,5 +1,3 @@
-"""The model bench: block runs at the corner or sample that signoff asks for, then the model's figures."""
-
 import sys
 
 import numpy as np

@@ -1,6 +1,3 @@
-"""Block runs of the model: ngspice decks in model/decks, each simulated through the sign-off
-header and netlist of the corner and sample being judged."""
-
 import os
 import re
 import subprocess
@@ -9,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from model.chain import CODE_TABLE, read_code_table
 from model.parameters import BlockParameters
 from model.waveform import BadWaveform, read_wrdata
 
@@ -17,9 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
 MIRROR_WIDTHS = (0, 1, 3, 7)
-TONE_STEP_UA = 140.0
 NOISE_BAND_HZ = (100e3, 3e6)
+# Mixer cases: differential DC steps at the diodes in uA, I positive and Q negative. 140 uA is the
+# tone's peak (6.96 codes of 20 uA).
+TONE_STEP_UA = 140.0
+NOMINAL_STEPS = [0.0, TONE_STEP_UA, 1.2 * TONE_STEP_UA, -TONE_STEP_UA]
+SAMPLE_STEPS = [0.0, TONE_STEP_UA, -TONE_STEP_UA]
+NOMINAL_RUN = (11e-9, 8, 2e-12)  # stop, periods in the window, largest step
 SAMPLE_RUN = (4.5e-9, 5, 3e-12)
+SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|transient op|"
@@ -136,15 +138,16 @@ def filter_responses(context):
 
 # DIVIDER, MIXER AND DRIVER
 
-def mixer_lines(context, steps, stop_s, periods, step_s):
-    """Phasors of the carrier line at the driver input and the load for each DC step."""
+def mixer_lines(context, steps, run):
+    """Phasors of the carrier line at the driver input and the load, and the quad currents, for
+    each DC step at the diodes."""
+    stop_s, periods, step_s = run
     lines = []
     for index, step in enumerate(steps):
         lines.append(f"let bbi_{index} = {max(step, 0) * 1e-6:g}")
         lines.append(f"let bbq_{index} = {max(-step, 0) * 1e-6:g}")
     figures = simulate(context, "mixer", STEPS="\n".join(lines), TSTOP=f"{stop_s:g}", PERIODS=periods,
-                       TSTEP=f"{step_s:g}",
-                       INDICES=" ".join(str(index) for index in range(len(steps))))
+                       TSTEP=f"{step_s:g}", INDICES=" ".join(str(index) for index in range(len(steps))))
     cases = []
     for index, step in enumerate(steps):
         keys = [f"{name}_{index}" for name in
@@ -162,7 +165,7 @@ def mixer_lines(context, steps, stop_s, periods, step_s):
                       "lo": complex(value["lo_re"], value["lo_im"])})
 
     # The divider restarts in each case, and must start in the same state every time, or the
-    # differences between cases mean nothing.
+    # cases cannot be combined.
     for index, case in enumerate(cases[1:], 1):
         turn = np.degrees(abs(np.angle(case["lo"] / cases[0]["lo"])))
         if turn > 45:
@@ -171,21 +174,35 @@ def mixer_lines(context, steps, stop_s, periods, step_s):
 
 
 def mixer_parameters(cases):
-    """Conversion of each path and the LO feedthrough at the driver input, as in the mixmc bench."""
-    rest = cases[0]
-    step_i = next(case for case in cases if case["step_ua"] == TONE_STEP_UA)
-    step_q = next(case for case in cases if case["step_ua"] == -TONE_STEP_UA)
-    conversion_i = (step_i["input"] - rest["input"]) / (step_i["idc"] - rest["idc"])
-    conversion_q = (step_q["input"] - rest["input"]) / (step_q["qdc"] - rest["qdc"])
-    feedthrough = rest["input"] - conversion_i * rest["idc"] - conversion_q * rest["qdc"]
-    return conversion_i, conversion_q, feedthrough
+    """Conversion of each path and the LO feedthrough at the driver input: the line of each case
+    is conversion_i * idc + conversion_q * qdc + feedthrough, solved over the cases without a step
+    and with the tone's step, as in the mixmc bench."""
+    used = [case for case in cases if abs(case["step_ua"]) in (0.0, TONE_STEP_UA)]
+    currents = np.array([[case["idc"], case["qdc"], 1.0] for case in used])
+    lines = np.array([case["input"] for case in used])
+    if np.linalg.matrix_rank(currents) < 3:
+        raise RunError("the mixer cases do not separate I, Q and the feedthrough")
+    solution = np.linalg.lstsq(currents, lines, rcond=None)[0]
+    return complex(solution[0]), complex(solution[1]), complex(solution[2])
 
 
 def driver_curve(cases):
+    """Output line over input line against the input amplitude, from the steps in I."""
     driven = sorted((case for case in cases if case["step_ua"] > 0), key=lambda case: abs(case["input"]))
     amplitude = np.array([abs(case["input"]) for case in driven])
     gain = np.array([case["output"] / case["input"] for case in driven])
+    if len(amplitude) < 2 or np.any(np.diff(amplitude) <= 0):
+        raise RunError("the mixer cases give no rising driver curve")
     return amplitude, gain
+
+
+def line_through(currents, path):
+    """A path's transfer at every code as the least-squares line through its measured codes."""
+    codes = np.flatnonzero(~np.isnan(currents))
+    if len(codes) < 2:
+        raise RunError(f"the core run holds one {path.upper()} code only")
+    slope, offset = np.polyfit(codes, currents[codes], 1)
+    return offset + slope * np.arange(16)
 
 
 # WHOLE CHAIN, STATIC CODES
@@ -215,20 +232,20 @@ def latch_states(code_i, code_q, vdd):
 # ALL PARAMETERS OF ONE CORNER OR SAMPLE
 
 def block_parameters(context, full):
-    """full: the nominal run, which also measures the driver's compression; a mismatch sample takes
-    only what the ratios need."""
-    pairs = [(code, code) for code in range(16)] if full else list(zip(*read_code_table(CODE_TABLE)))
-    code_i, code_q = code_currents(context, pairs)
+    """full: the nominal run, with every code of the core and the driver's compression. A mismatch
+    sample needs only the ratios (image and LO leakage): it takes each path's transfer as the line
+    through three measured codes, and leaves the driver's gain flat."""
     responses, noise = filter_responses(context)
     if full:
-        cases = mixer_lines(context, [0.0, TONE_STEP_UA, 1.2 * TONE_STEP_UA, -TONE_STEP_UA], 11e-9, 8, 2e-12)
-    else:
-        cases = mixer_lines(context, [0.0, TONE_STEP_UA, -TONE_STEP_UA], SAMPLE_RUN[0], SAMPLE_RUN[1], SAMPLE_RUN[2])
-    conversion_i, conversion_q, feedthrough = mixer_parameters(cases)
-    if full:
+        code_i, code_q = code_currents(context, [(code, code) for code in range(16)])
+        cases = mixer_lines(context, NOMINAL_STEPS, NOMINAL_RUN)
         amplitude, gain = driver_curve(cases)
     else:
+        code_i, code_q = code_currents(context, SAMPLE_CODE_PAIRS)
+        code_i, code_q = line_through(code_i, "i"), line_through(code_q, "q")
+        cases = mixer_lines(context, SAMPLE_STEPS, SAMPLE_RUN)
         amplitude, gain = np.array([0.0, 10.0]), np.array([1.0, 1.0], complex)
+    conversion_i, conversion_q, feedthrough = mixer_parameters(cases)
     frequency, filter_i, filter_q = responses[max(MIRROR_WIDTHS)]
     parameters = BlockParameters(
         corner=context.corner,

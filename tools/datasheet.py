@@ -447,10 +447,15 @@ def plot_histogram(samples, bounds, limits, label, path):
     save_plot(pyplot, figure, path)
 
 
+def log_name(bench):
+    """A deck's run writes run.log, a command bench's run command.log."""
+    return "command.log" if bench in ("model", "logic", "flow") else "run.log"
+
+
 def mismatch_samples(folder, bench, corners, figure):
     samples = {}
     for corner in corners:
-        logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+        logs = sorted((folder / "spec" / bench).glob(f"{corner}_sample_*/{log_name(bench)}"))
         values = []
         for log in logs:
             figures = read_log(log)
@@ -591,7 +596,7 @@ def write(signoff, out, readme):
         (out / "spectrum_tt.png").unlink(missing_ok=True)
         absent.append("the output spectrum at tt (model bench)")
 
-    model_log = signoff / top["name"] / "spec/model" / TYPICAL / "run.log"
+    model_log = signoff / top["name"] / "spec/model" / TYPICAL / log_name("model")
     model_figures = read_log(model_log) if model_log.is_file() else {}
     if not model_figures:
         absent.append("the model's figures")

@@ -78,8 +78,10 @@ the machine:
 - the `signoff` sign-off tool, which the project needs for every check
 - ngspice 45, with the IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk)
 - Magic and KLayout, which draw and check the core
-- GNU make and Python 3.11 or later with pip
-- for the gain-control logic, once it lands: Icarus Verilog, Yosys and OpenROAD-flow-scripts
+- GNU make and Python 3.11 or later with pip (requirements.txt: numpy, scipy, scikit-rf,
+  matplotlib and pytest)
+- for the gain-control logic: Icarus Verilog, Yosys, OpenROAD with OpenSTA, and
+  OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow)
 
 Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every
 failure is on the list in signoff/pending.
@@ -136,6 +138,16 @@ side, and every bench with div2 starts it with a 2 uA, 200 ps kick into one mast
 | bbop, arraycw | baseband operating point; output array and quad source under a CW carrier (schematic core) | `make runs` |
 | drvcw, drvtwotone, drvstack, drvin, balunac, bbline | driver power and band, counter-IM3, stack headroom, input admittance; balun alone; baseband -3fBB line | `make runs` |
 
+The model bench is a command, `python3 -m model`. It runs the decks of model/decks through the
+netlists that signoff gives it (the DACs, bbcore with its mirrors, the divider, the mixer and the
+driver) and feeds what they print to the Python error-and-noise model in model/ (doc/model.md).
+Each mismatch sample runs the core, filter and mixer decks. The nominal run at each corner also
+measures the driver's compression and runs the whole chain for 16 ns with static codes, and its
+CW output power is the one that the model must match within 1 dB. The logic's benches are
+commands too: `logic` runs txctl's self-checking testbench and reset test in Icarus, and `flow`
+takes txctl through the PDK's stock OpenROAD flow and times it at the slow and fast Liberty
+corners (doc/txctl.md).
+
 bench/crossings.toml adds four crossings of the supply, temperature and passive corners to the
 sign-off corners, and `make crossings` runs each block's shortest bench there (doc/crossings.md).
 tools/codetable.py searches the joint code table (bench/codetable.csv) and writes its sources
@@ -146,6 +158,7 @@ and prints the line levels.
 
 `make corners` runs the chain and gain benches at every corner, `make mc` the mismatch benches,
 `make runs` the design runs, `make crossings` the crossings and `make core` the drawn core's
-sign-off. `make datasheet` writes doc/datasheet.md, its pictures and the results table above from
-the sign-off runs in build/signoff (`make datasheet SIGNOFF_BUILD=DIR` reads them from DIR). The
-model is not built yet (`make model` says so and fails).
+sign-off. `make model` runs the model bench at tt, `make logic` the gain-control logic's
+testbenches and `make flow` its OpenROAD flow. `make datasheet` writes doc/datasheet.md, its
+pictures and the results table above from the sign-off runs in build/signoff (`make datasheet
+SIGNOFF_BUILD=DIR` reads them from DIR).

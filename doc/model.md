@@ -79,24 +79,26 @@ bbcore is its extracted layout there.
 
 | Parameter | Unit | Deck | Measured as |
 |---|---|---|---|
-| code_current_i, code_current_q | A, 16 each | core | DC current into each path's quads at each code pair, two DACs, bias and bbcore at the top setting with the mixer as load, offset and DAC unit mismatch included |
+| code_current_i, code_current_q | A, 16 each | core | DC current into each path's quads at each code, two DACs, bias and bbcore at the top setting with the mixer as load, offset and DAC unit mismatch included |
 | filter_frequency, filter_i, filter_q | Hz, any scale | filter | small-signal quad current over DAC current of each path at mirror widths 0, 1, 3 and 7, 10 kHz to 100 MHz; the model uses width 7 |
-| conversion_i, conversion_q | V/A | mixer | the 2.4 GHz line at the driver input for a DC step of 140 uA (the tone's peak) at one path's diodes, over the step measured into its quads |
-| feedthrough | V | mixer | the 2.4 GHz line at the driver input with no step, less the part that the measured quad offsets give |
-| driver_input_v, driver_gain | V, complex | mixer | the lines at the driver input and at the 100 ohm load for steps of 140 and 168 uA in I, output over input |
+| conversion_i, conversion_q, feedthrough | V/A, V | mixer | the 2.4 GHz line at the driver input in each case is conversion_i times the I quad current, plus conversion_q times the Q quad current, plus the feedthrough, solved over the case without a step and the tone-sized steps in I and in Q |
+| driver_input_v, driver_gain | V, complex | mixer (nominal) | the lines at the driver input and at the 100 ohm load for the steps in I, output over input |
 | noise_i, noise_q | A/sqrt(Hz) | filter | .noise of each path's quad current, rms over 100 kHz to 3 MHz |
 
 The core deck holds the DAC clock low and sets each DAC slave latch for the operating point of
 each code pair, so the filters have settled by definition. The nominal run takes all sixteen codes
-on both paths. A mismatch sample takes only the eight (I, Q) pairs of the tone's code table and
-leaves the other codes unmeasured, which the model refuses to use.
+on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
+each path's least-squares line through its three codes.
 
-The mixer deck restarts the divider (with the 2 uA kick of the other benches) for each step and
-reads the lines over the last output periods. The nominal run uses 11 ns runs at a 2 ps step and
-eight periods. A mismatch sample uses 4.5 ns runs at a 3 ps step and five periods, because
-it needs only the ratios (image and LO leakage), and its driver gain is left flat. Each case's
-divider output phase is compared with that of the run without a step, and a run whose divider
-started in the other state fails.
+The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a
+differential step in one path, and drives the divider, the mixer, the driver, the balun and the
+100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
+divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
+the last output periods. The nominal run has four cases (no step, 140 and 168 uA in I, 140 uA in
+Q) of 11 ns at a 2 ps step, read over eight periods. A mismatch sample has three (no step, 140 uA
+in I, 140 uA in Q) of 4.5 ns at a 3 ps step, read over five periods, because it needs only the
+ratios (image and LO leakage), and its driver gain is left flat. A case whose divider started in
+the other state (its output phase more than 45 degrees from the first case's) fails the run.
 
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
 held at I = 14 and Q = 7, after the same latch set-up, and reads the carrier line at the load over
@@ -109,8 +111,9 @@ because the gain beyond the curve is unknown.
 ## What the model leaves out
 
 - AM-PM and compression beyond the measured driver curve.
-- The mixer's own nonlinearity below the tone's peak. C_I and C_Q are taken from DC steps as large
-  as the tone's peak and used at every level.
+- The mixer's own nonlinearity. C_I and C_Q come from steps as large as the tone's peak and are
+  used at every level.
+- In a mismatch sample, the DAC's and the mirror's departure from a line through three codes.
 - Noise in the time domain. ngspice has no periodic noise analysis, so the noise is an estimate
   from .noise at the operating point, and the LO's switching of that noise is not modelled.
 - Frequency dependence of the conversion and of the driver across the 4 MHz offsets. Both are
