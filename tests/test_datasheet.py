@@ -59,7 +59,7 @@ def test_rows_not_run(datasheet):
     assert rows["pout"][7] == "met"
     assert rows["irr"][7] == "not run"
     assert rows["evm"][7] == "not run (stretch)"
-    assert "the Python error-and-noise model is not built yet" in datasheet[0]
+    assert "| `irr` | no value in the run |" in datasheet[0]
 
 
 # GAIN TABLE AND PICTURES
