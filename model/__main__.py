@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from model import runs
-from model.chain import Chain, cw_pout_dbm, tone_figures
+from model.chain import Chain, cw_pout_dbm, imbalance, irr_textbook_db, tone_figures
 from model.oqpsk import evm_pct
 from model.plot import plot_spectrum
 from model.waveform import BadWaveform
@@ -18,13 +18,19 @@ def report(name, value):
 def evaluate(context, parameters, responses, nominal):
     chain = Chain(parameters)
     figures = tone_figures(chain)
+    figures["tone_image_dbc"] = figures.pop("irr_dbc")
+    gain_ratio, phase_error = imbalance(chain)
+    figures["irr_dbc"] = irr_textbook_db(gain_ratio, phase_error)
+    figures["iq_gain_error_pct"] = 100 * (gain_ratio - 1)
+    figures["iq_phase_error_deg"] = phase_error
     ratio = parameters.conversion_q / parameters.conversion_i
     figures["mixer_gain_error_pct"] = 100 * (abs(ratio) - 1)
     figures["mixer_phase_error_deg"] = np.degrees(np.angle(ratio)) - 90
     figures["fit_poles"] = len(chain.filter_i.poles)
     if not nominal:
         return {name: figures[name] for name in
-                ("irr_dbc", "lo_leakage_dbc", "tone_ua", "mixer_gain_error_pct", "mixer_phase_error_deg")}
+                ("irr_dbc", "lo_leakage_dbc", "tone_image_dbc", "iq_gain_error_pct", "iq_phase_error_deg",
+                 "mixer_gain_error_pct", "mixer_phase_error_deg", "tone_ua")}
 
     # CW AGAINST THE WHOLE CHAIN
     figures["cw_model_dbm"] = cw_pout_dbm(chain, *CW_CODES)

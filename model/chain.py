@@ -135,6 +135,29 @@ def cw_pout_dbm(source, code_i, code_q):
     return power_dbm(chain.driver(driver_input)[0])
 
 
+def imbalance(source, frequency=FBB):
+    """Gain ratio and phase error of the Q path against the I path at a baseband frequency. Each
+    path's gain is the slope of its code transfer, times its filter there, times its conversion
+    into the carrier line, so the ratio is near +j for the upper sideband."""
+    chain = as_chain(source)
+    parameters = chain.parameters
+    gains = []
+    for currents, response, conversion in (
+            (parameters.code_current_i, chain.filter_i, parameters.conversion_i),
+            (parameters.code_current_q, chain.filter_q, parameters.conversion_q)):
+        codes = np.flatnonzero(~np.isnan(currents))
+        slope = np.polyfit(codes, currents[codes], 1)[0]
+        gains.append(slope * response.response([frequency])[0] * conversion)
+    ratio = gains[1] / gains[0]
+    return float(abs(ratio)), float(np.degrees(np.angle(ratio)) - 90)
+
+
+def irr_dbc(source):
+    """Image rejection of the modulator from its I/Q gain and phase error at the tone, without the
+    image that the code table's own quantisation leaves."""
+    return irr_textbook_db(*imbalance(source))
+
+
 def irr_textbook_db(gain_ratio, phase_error_deg):
     g = gain_ratio
     cosine = math.cos(math.radians(phase_error_deg))

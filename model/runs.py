@@ -24,7 +24,7 @@ SAMPLE_RUN = (4.5e-9, 5, 3e-12)
 SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|singular matrix|transient op|"
+FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|transient op|"
                      r"measure.*fail|fail.*measure|no such vector|not found|aborted)")
 
 

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import oqpsk  # noqa: E402
-from model.chain import FBB, Chain, cw_pout_dbm, irr_textbook_db, tone_figures, worst  # noqa: E402
+from model.chain import (FBB, Chain, cw_pout_dbm, imbalance, irr_dbc, irr_textbook_db, tone_figures,  # noqa: E402
+                         worst)
 from model.filter import fit_filter  # noqa: E402
 from model.parameters import (IDEAL_CODE_CURRENT, IDEAL_CONVERSION, IDEAL_DRIVER_GAIN, ModelError,  # noqa: E402
                               ideal_parameters)
@@ -109,6 +110,28 @@ def test_known_45_degree_phase_error(sign):
     figures = tone_figures(parameters, QUADRATURE_TABLE)
     assert irr_textbook_db(1.0, 45.0) == pytest.approx(7.66, abs=0.005)
     assert figures["irr_dbc"] == pytest.approx(irr_textbook_db(1.0, 45.0), abs=0.05)
+
+
+@pytest.mark.parametrize("phase, gain", [(45.0, 1.0), (-3.0, 1.02), (0.5, 0.99)])
+def test_image_rejection_from_the_imbalance(phase, gain):
+    # the modulator's own image, with the table's quantisation image left out
+    conversion_q = 1j * gain * IDEAL_CONVERSION * np.exp(1j * math.radians(phase))
+    parameters = ideal_parameters(conversion_q=conversion_q)
+    ratio, error = imbalance(parameters)
+    assert ratio == pytest.approx(gain, abs=1e-9)
+    assert error == pytest.approx(phase, abs=1e-9)
+    assert irr_dbc(parameters) == pytest.approx(irr_textbook_db(gain, phase), abs=1e-6)
+    assert irr_dbc(parameters) == pytest.approx(tone_figures(parameters, QUADRATURE_TABLE)["irr_dbc"], abs=0.05)
+
+
+def test_imbalance_reads_each_path_filter_and_slope():
+    # Q has a 10 MHz pole and 1% more current a code, so at 4 MHz it is 1.01 / |1 + 0.4j|
+    slow = 1 / (1 + 1j * FREQUENCY / 10e6)
+    parameters = ideal_parameters(filter_frequency=FREQUENCY, filter_i=np.ones(len(FREQUENCY)), filter_q=slow,
+                                  code_current_q=1.01 * IDEAL_CODE_CURRENT * (np.arange(16) - 7.5))
+    ratio, error = imbalance(parameters)
+    assert ratio == pytest.approx(1.01 / math.hypot(1, 0.4), rel=1e-3)
+    assert error == pytest.approx(-math.degrees(math.atan(0.4)), abs=0.05)
 
 
 def test_known_gain_error():

@@ -41,12 +41,20 @@ held codes.
 | Figure | Definition |
 |---|---|
 | pout_dbm | wanted line at +4 MHz from the carrier |
-| irr_dbc | wanted line over the image at -4 MHz |
+| irr_dbc | image rejection of the modulator, from its I/Q gain and phase error at 4 MHz |
+| tone_image_dbc | wanted line over the image at -4 MHz, with the code table's own image in it |
 | lo_leakage_dbc | wanted line over the line at the carrier |
 | cim3_dbc | wanted line over the counter-IM3 line at -12 MHz |
 | tone_ua | the tone's line in iI + j iQ at +4 MHz, the per-path peak of the filtered tone |
 | CW output power | the carrier line for two static codes |
 | evm_pct | O-QPSK EVM, simulated error and noise estimate added in rms |
+
+The image rejection is the textbook one, (1 + g^2 + 2 g cos p) / (1 + g^2 - 2 g cos p), where
+g and p are the magnitude and the departure from +90 degrees of G_Q / G_I. Each path's gain G is
+the slope of its code transfer (a least-squares line over its codes), times its fitted filter at
+4 MHz, times its conversion C. The code table's tone has an image of its own at -47.2 dBc from the
+4-bit quantisation, which is a property of the test signal and not of the chain. It is left out of
+irr_dbc and kept in tone_image_dbc, which is what the chain bench's sideband figure sees.
 
 The tone figures use the joint code table of the chain bench, in its periodic steady state over
 one coherent 250 ns window. The state at the start of the window is solved exactly, so slow
