@@ -210,3 +210,7 @@ chain, and with eight runs sharing the machine each chain took 36 to 47 min (217
 time-out. We set the chain to 60 min and the gain bench to 45 min. The next CI run of `bash
 .ci/run` passed in 49.5 min. The chain itself was not shortened, so CI stays above the 30 min aim
 (design review R11).
+
+With the model bench's samples sharing the machine as well, the chain took 2542 s (ss_hot) to
+3275 s (ff_cold) in the CI run of commit 8b22fa4, so ff_cold came within 5 min of its time-out.
+The chain now has 90 min.
