@@ -77,21 +77,21 @@ Findings of the first review
    * - R10
      - A fault planted in the mirror moves nothing that the model sees
      - serious, faults
-     - A Q-only slip outside the drawn core, caught on irr
-     - signoff's faults check
-     - Not built yet: needs the model. The div_start fault (slave latch on the master's phase) is built and caught
+     - A Q-only slip outside the drawn core, in a block that the model's runs simulate: the Q buffer's route estimate in div2 entered as 100 fF a side instead of 10 fF (tests/faults/div2_q_route_load.patch), caught on irr
+     - signoff's faults check on irr (16 samples at every corner, model bench); irr in the sign-off run without the fault
+     - Without the fault, irr at 3 sigma over 16 samples is 31.6 dBc (ss_cold) to 37.0 dBc (ss_hot) against 28, in the sign-off run of ``bash .ci/run`` (commit 8b22fa4). With it, signoff's faults check reran irr at every corner and the row failed: 12.4 dBc at 3 sigma over 16 samples at ss_hot, every sample 12.4 to 16.4 dBc. The slip turns the mixer's I/Q phase error to about -20 degrees and more, which the model sees through its mixer runs
    * - R11
      - CPU budget summed wrong and left out faults and layout
      - minor, CI time
      - Each bench states its minutes; chain time step set to 10 ps
-     - one sign-off run with its fault on 8 cores
-     - ``bash .ci/run`` in a fresh clone on 8 cores: 49.5 min wall and 296 CPU min for the whole script, of which elmtx's spec group took 2792 s and the bbcore sign-off about 3 min. With bbcore extracted and eight runs sharing the machine, the chain took 2172 s (ss_hot) to 2787 s (ff_cold) a corner and the gain bench about 25 to 35 min, so the chain sets CI near 50 min, against the 30 min aim. The first such run stopped the chain at its old 30 min time-out; the chain and gain benches now have 60 and 45 min. The chain was not shortened
+     - one sign-off run with its faults on 8 cores
+     - ``bash .ci/run`` in a fresh clone on 8 cores (commit 8b22fa4): 111 min wall. elmtx's spec group took 3650 s, with the chain at 2542 s (ss_hot) to 3275 s (ff_cold) a corner and the model bench's 64 samples at about 100 s each. The faults then took about 50 min, nearly all of it the irr fault's 64 model samples, which signoff reruns two at a time. CI is therefore far above the 30 min aim and near the 120 min that a landing allows. The chain's time-out went from 60 to 90 min after that run, because ff_cold came within 5 min of it
    * - R12
      - LO leakage referred to full scale instead of the filtered tone
      - minor, lo_leakage
      - DC error referred to the tone; filter loss carried in the level chain
-     - model lo_leakage; bbline tone current per corner
-     - Model not built. bbline tone 888 uA (ss_hot) to 1082 uA (ff_cold); chain LO line 53.4 to 60.3 dBc below the wanted line with no mismatch
+     - model lo_leakage at its 16 samples and four corners; the model's tone current at the quads (tone_ua) and filter loss at 4 MHz at each corner, from its core and filter runs
+     - In the sign-off run (``bash .ci/run``, model bench) the model's tone current at the quads is 883 uA (ss_hot) to 1081 uA (ff_cold), after a filter loss at 4 MHz of 0.38 dB (ff_cold) to 1.03 dB (ss_hot) at the top width, and LO leakage is referred to that tone. With no mismatch the LO line is 54.6 to 59.4 dBc below the wanted line. At 3 sigma over 16 samples a corner it is 20.6 dBc (ss_cold) to 23.8 dBc (ss_hot), short of the stretch row's 27 dBc before trim, because the DACs' and mirrors' DC offsets set it. Listed, with the start-up trim that the specification puts later
 
 Cases of the second reading
 ---------------------------

@@ -28,7 +28,7 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 | Wanted sideband above image, whole chain, every corner | at least 28 | 40.9 | 48.79 | 48.79 | dBc | met | extracted layout |
 | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.367 | -0.8076 | 0.1912 | dBm | met | extracted layout |
 | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.77 | 51.51 | 53.63 | dBc | met | extracted layout |
-| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 |  |  |  | dBc | not run | model |
+| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 31.58 | 34.53 to 65.13 | 65.14 | dBc | met | model |
 | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.615 | -1.615 to 1.507 | 1.507 | % | met | extracted layout |
 | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.763 | -0.7245 to 0.7154 | 0.811 | deg | met | schematic |
 | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | extracted layout |
@@ -37,14 +37,14 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 | Largest step error against the gain table's nominal step | at most 1 | 0.1726 | 0.1726 | 0.4659 | dB | met | extracted layout |
 | Supply power at the top gain setting during the tone | at most 24 | 22.65 | 22.65 | 22.65 | mW | met | extracted layout |
 | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | schematic |
-| Model against transistors, CW output power at the top gain setting | -1 to 1 |  |  |  | dB | not run | model |
-| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 |  |  |  | dBc | not run (stretch) | model |
-| O-QPSK EVM at the worst corner (model) | at most 10 |  |  |  | % | not run (stretch) | model |
-| Self-checking gain-control bench against its model, failed checks | at most 0 |  |  |  |  | not run | RTL |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not run | RTL |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | routed layout |
-| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | routed layout |
-| Routing and antenna violations after detailed routing | at most 0 |  |  |  |  | not run | routed layout |
+| Model against transistors, CW output power at the top gain setting | -1 to 1 | -0.4319 | -0.3786 | -0.2423 | dB | met | model |
+| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 20.59 | 23.6 to 68.52 | 69.03 | dBc | missed (stretch) | model |
+| O-QPSK EVM at the worst corner (model) | at most 10 | 5.44 | 5.706 | 5.989 | % | met (stretch) | model |
+| Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | RTL |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | RTL |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | routed layout |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | routed layout |
+| Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | routed layout |
 | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -2.091 | -1.615 to 1.507 | 1.94 | % | met | extracted layout |
 
 <!-- end of results -->
@@ -60,7 +60,9 @@ Source column says which netlist each figure comes from.
 Output power holds at every corner, but with less than the 1 dB of margin that we aim for at
 ss_hot. The gain table's top step fails at one crossing outside the sign-off corners (fast
 transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at
-the output trough (Driver design runs). These and every other open row and item are listed in
+the output trough (Driver design runs). The model's LO leakage before trim misses the stretch
+row's 27 dBc at 3 sigma, because the DACs' and mirrors' DC offsets set it, and the start-up trim
+that would take them out comes later. These and every other open item are listed in
 signoff/pending, and CI prints that list.
 
 ## Set-up
@@ -71,7 +73,7 @@ make check
 ```
 
 `make typ` runs the main job, the whole chain at tt. `make check` runs the Python tests, draws the
-core and runs the whole sign-off (`signoff run` on signoff/elmtx.toml and signoff/bbcore.toml, about 50 minutes). Both
+core and runs the whole sign-off (`signoff run` on signoff/elmtx.toml and signoff/bbcore.toml, about 111 minutes on 8 cores). Both
 first install the Python packages of requirements.txt (`make deps`). The rest must already be on
 the machine:
 

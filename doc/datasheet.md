@@ -54,7 +54,7 @@ The drawn core alone is signed off at tt, ss_hot, ff_cold (signoff/bbcore.toml).
 
 ## Results
 
-The figures come from `signoff run signoff/elmtx.toml` (verdict OPEN) and `signoff run signoff/bbcore.toml` (verdict PASS), signoff version 1.6c.
+The figures come from `signoff run signoff/elmtx.toml` (verdict PASS) and `signoff run signoff/bbcore.toml` (verdict PASS), signoff version 1.6c.
 
 | Row | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The figures come from `signoff run signoff/elmtx.toml` (verdict OPEN) and `signo
 | `ssb` | Wanted sideband above image, whole chain, every corner | at least 28 | 40.9 | 48.79 | 48.79 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `pout` | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.367 | -0.8076 | 0.1912 | dBm | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `cim3` | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.77 | 51.51 | 53.63 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 |  |  |  | dBc | not run | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 31.58 | 34.53 to 65.13 | 65.14 | dBc | met | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
 | `bb_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.615 | -1.615 to 1.507 | 1.507 | % | met | bbdc, 30 samples, `signoff run signoff/elmtx.toml` | extracted layout |
 | `div_phase` | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.763 | -0.7245 to 0.7154 | 0.811 | deg | met | divphase, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
 | `gain_settings` | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
@@ -71,14 +71,14 @@ The figures come from `signoff run signoff/elmtx.toml` (verdict OPEN) and `signo
 | `gain_step_error` | Largest step error against the gain table's nominal step | at most 1 | 0.1726 | 0.1726 | 0.4659 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `pdc` | Supply power at the top gain setting during the tone | at most 24 | 22.65 | 22.65 | 22.65 | mW | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `div_start` | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | divstart, `signoff run signoff/elmtx.toml` | schematic |
-| `model_agreement` | Model against transistors, CW output power at the top gain setting | -1 to 1 |  |  |  | dB | not run | model, `signoff run signoff/elmtx.toml` | model |
-| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 |  |  |  | dBc | not run (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
-| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 |  |  |  | % | not run (stretch) | model, `signoff run signoff/elmtx.toml` | model |
-| `logic_bench` | Self-checking gain-control bench against its model, failed checks | at most 0 |  |  |  |  | not run | logic, `signoff run signoff/elmtx.toml` | RTL |
-| `logic_reset` | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not run | logic, `signoff run signoff/elmtx.toml` | RTL |
-| `flow_setup_slack` | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | flow, `signoff run signoff/elmtx.toml` | routed layout |
-| `flow_hold_slack` | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 |  |  |  | ns | not run | flow, `signoff run signoff/elmtx.toml` | routed layout |
-| `flow_violations` | Routing and antenna violations after detailed routing | at most 0 |  |  |  |  | not run | flow, `signoff run signoff/elmtx.toml` | routed layout |
+| `model_agreement` | Model against transistors, CW output power at the top gain setting | -1 to 1 | -0.4319 | -0.3786 | -0.2423 | dB | met | model, `signoff run signoff/elmtx.toml` | model |
+| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 20.59 | 23.6 to 68.52 | 69.03 | dBc | missed (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 | 5.44 | 5.706 | 5.989 | % | met (stretch) | model, `signoff run signoff/elmtx.toml` | model |
+| `logic_bench` | Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
+| `logic_reset` | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
+| `flow_setup_slack` | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
+| `flow_hold_slack` | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
+| `flow_violations` | Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
 | `core_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -2.091 | -1.615 to 1.507 | 1.94 | % | met | bbdc, 30 samples, `signoff run signoff/bbcore.toml` | extracted layout |
 
 Notes on the table:
@@ -86,20 +86,6 @@ Notes on the table:
 - For a 3-sigma mismatch row, least and greatest are the lowest mean - 3 sigma and the highest mean + 3 sigma over the corners, and the typical entry gives both bounds at tt.
 - Extracted layout means that the bench simulates the drawn core (bbcore) as extracted, with the other blocks as schematics and their estimated wire loads. signoff labels such rows of elmtx as met on the schematic, because bias, dac4, div2, mixer and driver have no layout.
 - A stretch row is printed and gates nothing.
-
-Rows not run:
-
-| Row | Reason |
-|---|---|
-| `irr` | the Python error-and-noise model is not built yet, so image rejection from the mismatch benches is not computed |
-| `model_agreement` | the Python model is not built yet, so its CW output power is not compared with the transistors |
-| `lo_leakage` | there is no [[bench]] named model yet |
-| `evm` | there is no [[bench]] named model yet |
-| `logic_bench` | the gain-control logic (txctl) and its self-checking bench are not built yet |
-| `logic_reset` | the gain-control logic (txctl) and its Icarus reset test are not built yet |
-| `flow_setup_slack` | the gain-control logic and its OpenROAD flow script are not built yet |
-| `flow_hold_slack` | the gain-control logic and its OpenROAD flow script are not built yet |
-| `flow_violations` | the gain-control logic and its OpenROAD flow script are not built yet |
 
 ## Gain table
 
@@ -140,15 +126,45 @@ Baseband DC error of the 30 samples at tt (bbdc bench in `signoff run signoff/el
 
 ![Baseband DC error, samples at tt](bb_dc_error_histogram.png)
 
-Image rejection samples are missing from this run, because the model bench did not run.
+Image rejection of the model's samples at each corner (model bench).
+
+![Image rejection samples](irr_histogram.png)
 
 ## Output spectrum
 
-The output spectrum at tt is missing from this run, because the model bench did not run.
+The model's output spectrum at tt (model bench).
+
+![Output spectrum at tt](spectrum_tt.png)
 
 ## Model
 
-The model's figures (irr, lo_leakage, evm, model_agreement) and its estimates are missing from this run, because the model bench did not run.
+The model bench printed at tt (elmtx/spec/model/tt/command.log):
+
+| Figure | Value |
+|---|---|
+| pout_dbm | -1.402 |
+| lo_leakage_dbc | 57.68 |
+| cim3_dbc | 55.07 |
+| tone_ua | 983 |
+| tone_image_dbc | 48.05 |
+| irr_dbc | 71.54 |
+| iq_gain_error_pct | -0.03931 |
+| iq_phase_error_deg | 0.02035 |
+| mixer_gain_error_pct | -0.05067 |
+| mixer_phase_error_deg | 0.01015 |
+| fit_poles | 2 |
+| cw_model_dbm | -1.081 |
+| cw_chain_dbm | -0.7028 |
+| pout_error_db | -0.3786 |
+| filter_loss_w0_db | 0.0541 |
+| filter_loss_w1_db | 0.1017 |
+| filter_loss_w3_db | 0.2352 |
+| filter_loss_w7_db | 0.6515 |
+| evm_pct | 5.706 |
+| evm_signal_pct | 5.706 |
+| evm_noise_pct | 0.00972 |
+| noise_i_pa_rthz | 70.03 |
+| noise_q_pa_rthz | 70.03 |
 
 Without mismatch, the chain bench puts the LO line 48.27 to 67.47 dBc below the wanted line over 4 corners. This is no figure of the lo_leakage row, which needs the model's mismatch samples.
 
@@ -171,12 +187,4 @@ The drawn core (bbcore) covers 81,024 um2, from `signoff run signoff/bbcore.toml
 
 ## Run
 
-These inputs of the runs differ from the files now in the tree: design/mixer.spice.
-
-Not in the tree to compare: build/bbcore/bbcore.gds.
-
-Missing from this run:
-
-- the model's image rejection samples
-- the output spectrum at tt (model bench)
-- the model's figures
+These inputs of the runs differ from the files now in the tree: build/bbcore/bbcore.gds.
