@@ -58,3 +58,18 @@ its own from the 4-bit quantisation, 47.2 dBc at the codes, which is a property 
 Added to the mismatch image, it spread the samples and pulled the 3-sigma figure to about 28 dBc
 at ss_hot in that run. irr is now the modulator's image rejection from its I/Q gain and phase error at 4 MHz,
 as the specification's row asks, and the tone's line is printed apart (tone_image_dbc).
+
+## A stretch row listed under signoff's own key
+
+The unmet LO-leakage stretch row was first listed in signoff/pending as elmtx:spec:lo_leakage.
+signoff gates no stretch row, so it found nothing failing under that key and failed the spec
+check for the listing itself, in the second `bash .ci/run` with the model (commit bd8f652, stopped
+once the spec group had reported). The row now stands under the project's own key,
+lo_leakage_stretch.
+
+## Tone peak misread in the mixmc bench
+
+The mixmc bench called its 70 uA step the code table's tone peak. A code moves 20 uA of
+differential DAC current, so the peak of 6.96 codes is 139 uA, and 70 uA is half of it. The
+model's mixer deck steps 140 uA, and the comments in bench/mixmc.spice and doc/mismatch_runs.md
+now say so. The mixmc figures themselves were not rerun.
