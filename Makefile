@@ -1,5 +1,5 @@
 CONFIG := signoff/elmtx.toml
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_hot_bcs ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
@@ -55,7 +55,7 @@ runs: layout
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the range crossings that the sign-off corners leave out
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs
 JOBS ?= 8
 
 crossings: layout
