@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model datasheet clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted core png logic flow model datasheet clean
 
 all: check
 
@@ -18,20 +18,26 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout
-	signoff run $(CONFIG)
-	signoff run signoff/bbcore.toml
+# The core's own sign-off is short, so it runs beside the chain's and fills the cores that the
+# chain's fault phase leaves idle. Its log is printed after the chain's verdict.
+signoff: deps extracted
+	mkdir -p build
+	signoff run signoff/bbcore.toml -j 2 > build/bbcore_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); chain=$$?; \
+	wait $$core; status=$$?; \
+	cat build/bbcore_signoff.log; \
+	test $$chain -eq 0 && test $$status -eq 0
 
 # DESIGN RUNS
-typ: deps layout
+typ: deps extracted
 	$(SIM) chain --corner tt
 
-corners: layout
+corners: extracted
 	for corner in $(CORNERS); do $(SIM) chain --corner $$corner && $(SIM) gain --corner $$corner || exit 1; done
 
 # signoff prints no mean for a bench without a row, so the last step takes each figure's mean and
 # sigma from the sample logs.
-mc: layout
+mc: extracted
 	rm -rf build/mc
 	for corner in $(CORNERS); do \
 	  $(SIM) bbdc --corner $$corner --out build/mc/bbdc_$$corner && \
@@ -45,7 +51,7 @@ mc: layout
 	  END { for (key in n) if (n[key] > 1) printf "%s mean %.4g sigma %.4g samples %d\n", key, sum[key] / n[key], \
 	  sqrt((square[key] - sum[key] ^ 2 / n[key]) / (n[key] - 1)), n[key] }' build/mc/*/spec/*/*_sample_*/run.log | sort
 
-runs: layout
+runs: extracted
 	for corner in $(CORNERS); do $(SIM) drvcw --corner $$corner && $(SIM) drvstack --corner $$corner || exit 1; done
 	for corner in tt ss_cold; do $(SIM) drvtwotone --corner $$corner || exit 1; done
 	for corner in $(CORNERS); do $(SIM) arraycw --corner $$corner --schematic || exit 1; done
@@ -58,7 +64,7 @@ runs: layout
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs
 JOBS ?= 8
 
-crossings: layout
+crossings: extracted
 	status=0; \
 	signoff sim bench/crossings.toml bbdc divstart drvcw gain --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim bench/crossings.toml divphase --corner $(CROSSINGS) --samples 0 --at flo=4.7e9,5.0e9 -j $(JOBS) --out build/crossings/divphase || status=1; \
@@ -83,6 +89,11 @@ layout:
 core: layout
 	signoff run signoff/bbcore.toml
 
+# Every elmtx bench simulates the drawn core as Magic extracts it, with each device's fingers merged
+extracted: layout
+	signoff extract signoff/bbcore.toml bbcore
+	$(PYTHON) layout/merge_fingers.py build/extracted/bbcore.spice build/bbcore/bbcore_merged.spice
+
 png: layout
 	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png
 
@@ -101,7 +112,7 @@ datasheet: deps
 
 # ERROR-AND-NOISE MODEL
 # The model bench at one corner, with its block runs; the sign-off runs it at every corner and sample.
-model: deps layout
+model: deps extracted
 	$(SIM) model --corner tt
 
 clean:

@@ -89,16 +89,25 @@ meas tran inb avg i(vsin) from=670n to=720n
 meas tran qpb avg i(vsqp) from=670n to=720n
 meas tran qnb avg i(vsqn) from=670n to=720n
 
+* FULL SCALE OF EACH PATH
+* Codes 14 and 1 are 13 LSB either side of mid-scale, so half their difference is 13/15 of the
+* full-scale tone current that this corner delivers at the quads (about 1.2 mA at 15 x 10 uA x 8).
+let full_scale_i = ((ipa-ina)-(ipb-inb))/2*15/13
+let full_scale_q = ((qpb-qnb)-(qpa-qna))/2*15/13
+let full_scale_ma = 1000*full_scale_i
+if full_scale_q < full_scale_i
+  let full_scale_ma = 1000*full_scale_q
+end
+
 * OFFSET OF EACH PATH
 * Complementary codes give equal and opposite ideal outputs, so their mean is the offset.
-* It is referred to the full-scale tone current, 15 x 10 uA x 8 = 1.2 mA differential.
-let error_i = 100*((ipa-ina)+(ipb-inb))/2/1.2m
-let error_q = 100*((qpa-qna)+(qpb-qnb))/2/1.2m
+let error_i = 100*((ipa-ina)+(ipb-inb))/2/full_scale_i
+let error_q = 100*((qpa-qna)+(qpb-qnb))/2/full_scale_q
 let dc_error_pct = error_q
 if abs(error_i) > abs(error_q)
   let dc_error_pct = error_i
 end
-print error_i error_q
+print full_scale_ma error_i error_q
 print dc_error_pct
 .endc
 
