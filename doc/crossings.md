@@ -1,10 +1,15 @@
 # Crossings
 
-The sign-off corners pair slow transistors with high R and C at the low supply, and fast
-transistors with low R and C at the high supply and -40 C. The specification's ranges allow other
-combinations, so before the corners count as closed we run each block's shortest bench once at
-four crossings, outside CI. `make crossings` runs them through bench/crossings.toml, which adds the
-four corners below to the sign-off configuration. The core is the extracted layout in every run.
+The sign-off corners pair slow transistors with high R and C at the low supply, slow transistors
+with low R and C at 85 C and the low supply, and fast transistors with low R and C at the high
+supply and -40 C. The specification's ranges allow other combinations, so before the corners count
+as closed we run each block's shortest bench once at the crossings, outside CI. `make crossings`
+runs them through bench/crossings.toml, which adds them to the sign-off configuration. The core is
+the extracted layout in every run.
+
+The table below is from the run made when ss_hot_bcs was still a crossing. It has since become a
+sign-off corner, so the chain and every locked row now run there in CI, and `make crossings` leaves
+it out.
 
 | Crossing | Transistors | Supply | Temperature | R and C |
 |---|---|---|---|---|
