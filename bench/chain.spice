@@ -2,8 +2,10 @@ elmtx chain: 4 MHz single-sideband tone at the top gain setting
 .include ../design/elmtx.spice
 .include balun.spice
 .include codes.spice
-.param flo=4.8e9
+.param flo=4.8e9 max_step=10p rel_tol=1e-3
 .csparam flo={flo}
+.csparam max_step={max_step}
+.csparam rel_tol={rel_tol}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -39,6 +41,9 @@ XBALUN rfp rfn out balun
 RLOAD out 0 100
 
 .control
+* The trapezoidal rule keeps the tank's amplitude and tuning at this step, where gear damps and detunes
+* it. The step and the tolerance were set by a convergence run.
+option method=trap klu reltol=$&rel_tol
 save v(out) v(vdd) i(vdd) v(xdut.mop) v(xdut.mon) v(xdut.xdrv.inp) v(xdut.xdrv.inn) v(rfp) v(rfn)
 save v(xdut.oip) v(xdut.oin) v(xdut.oqp) v(xdut.oqn)
 save @n.xdut.xdrv.xm5.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm5.nsg13_lv_nmos[vdss]
@@ -46,7 +51,7 @@ save @n.xdut.xdrv.xm1.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm1.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm2.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm2.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm3.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm3.nsg13_lv_nmos[vdss]
 save @n.xdut.xdrv.xm4.nsg13_lv_nmos[vds] @n.xdut.xdrv.xm4.nsg13_lv_nmos[vdss]
-tran 10p 350n
+tran 10p 350n 0 $&max_step
 
 * supply power and the mixer's headroom over the window
 meas tran idd avg i(vdd) from=100n to=350n
