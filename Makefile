@@ -107,6 +107,8 @@ flow:
 # CONVERGENCE
 # The chain and the gain bench at their own step and tolerance, at half the step and at a ten times
 # tighter reltol, three runs at a time. The last step prints each figure and its two differences.
+# signoff sim fails a run whose row misses at this corner (pdc is held at tt alone), so a run counts
+# as failed only when a figure of its chosen run is missing from it.
 CONVERGENCE_CORNER ?= ff_cold
 CHAIN_RUNS := chosen half_step:max_step=5e-12 tight_reltol:rel_tol=1e-4
 GAIN_RUNS := chosen half_step:max_step=1e-11 tight_reltol:rel_tol=2e-4
@@ -114,20 +116,19 @@ GAIN_RUNS := chosen half_step:max_step=1e-11 tight_reltol:rel_tol=2e-4
 convergence: extracted
 	rm -rf build/convergence
 	mkdir -p build/convergence
-	status=0; \
 	for run in $(addprefix chain:,$(CHAIN_RUNS)) $(addprefix gain:,$(GAIN_RUNS)); do echo $$run; done | \
 	xargs -P 3 -n 1 sh -c 'bench=$${0%%:*}; rest=$${0#*:}; name=$${rest%%:*}; at=$${rest#"$$name"}; at=$${at#:}; \
 	  $(SIM) $$bench --corner $(CONVERGENCE_CORNER) --samples 0 $${at:+--at $$at} \
-	  --out build/convergence/$${bench}_$$name > build/convergence/$${bench}_$$name.log 2>&1' || status=1; \
+	  --out build/convergence/$${bench}_$$name > build/convergence/$${bench}_$$name.log 2>&1; true'; \
 	cat build/convergence/*.log; \
 	awk '/^[a-z_0-9]+ = [-+.0-9e]+$$/ { split(FILENAME, part, "/"); split(part[3], run, "_"); bench = run[1]; \
 	  name = substr(part[3], length(bench) + 2); key = bench " " $$1; value[key, name] = $$3; \
 	  if (name == "chosen" && !(key in seen)) { seen[key] = 1; order[++count] = key } } \
 	  END { printf "%-28s %14s %14s %14s\n", "figure", "chosen", "half step", "tight reltol"; \
 	  for (n = 1; n <= count; n++) { key = order[n]; printf "%-28s %14.5g %+14.4f %+14.4f\n", key, value[key, "chosen"], \
-	  value[key, "half_step"] - value[key, "chosen"], value[key, "tight_reltol"] - value[key, "chosen"] } }' \
-	  build/convergence/*/spec/*/*/*.log; \
-	exit $$status
+	  value[key, "half_step"] - value[key, "chosen"], value[key, "tight_reltol"] - value[key, "chosen"]; \
+	  if (!((key, "half_step") in value) || !((key, "tight_reltol") in value)) missing = 1 } \
+	  exit (count == 0 || missing) }' build/convergence/*/spec/*/*/*.log
 
 # DATASHEET
 SIGNOFF_BUILD ?= build/signoff
