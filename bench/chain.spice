@@ -35,6 +35,11 @@ VDT dtraw 0 {vdd}
 RDT1 dtraw dt1 1k
 RDT0 dtraw dt0 1k
 
+* The DAC flip-flops are bistable at the operating point, which left some slaves metastable and
+* others at either code, so the start and the lines in the window followed the solver. Their slaves
+* start from the first code (I = 13, Q = 8), which the first clock edge loads again.
+.ic v(xdut.xdaci.xf3.sa)=0 v(xdut.xdaci.xf2.sa)=0 v(xdut.xdaci.xf1.sa)={vdd} v(xdut.xdaci.xf0.sa)=0
+.ic v(xdut.xdacq.xf3.sa)=0 v(xdut.xdacq.xf2.sa)={vdd} v(xdut.xdacq.xf1.sa)={vdd} v(xdut.xdacq.xf0.sa)={vdd}
 IKICK 0 xdut.xdiv.mp PULSE(0 2u 0 10p 10p 200p 1) $ start-up kick, off the divider's balanced point
 XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn elmtx
 XBALUN rfp rfn out balun

@@ -1,0 +1,127 @@
+# CI time of the chain and gain benches
+
+The chain and gain benches simulate the whole transmit chain, with the drawn core as its extraction
+with the fingers merged. About 88% of a run is device evaluation, and every time point costs 3.1 to
+4.2 Newton iterations, so the CPU time follows the number of points computed, accepted and rejected.
+Both benches were held back by their step control rather than by their length. The budget is 10 min
+a chain run and 3 min a gain run, at each of the five corners.
+
+## Before
+
+Every bench ran gear with reltol 1e-4 from the project's [spice] options. The decks are
+bench/chain.spice and bench/gain.spice as of 51f3d17, run at tt with
+`signoff sim signoff/elmtx.toml BENCH --corner tt` on the merged-finger core.
+
+| Bench | CPU | Accepted | Rejected | Iterations a point | Device evaluation |
+|---|---|---|---|---|---|
+| chain, 350 ns | 18.6 min | 68,259 | 27,073 (28%) | 3.62 | 88% |
+| gain, 11 x 20 ns | 9.5 min | not printed | not printed | not printed | not printed |
+
+The chain's step was set by the truncation error at reltol 1e-4 (about 5 ps on average), and more
+than a quarter of the points were thrown away. The gain deck capped the step at 4 ps, which fixes
+about 5,000 points a setting. On the per-finger extraction the last clean CI run measured 23 to 31
+min a chain run and 16 min a gain run (Budgets section of the architecture).
+
+## Settings
+
+| Bench | Integration | reltol | Maximum step | Print step | Run |
+|---|---|---|---|---|---|
+| chain | trapezoidal | 1e-3 | 10 ps | 10 ps | 100 ns settling and one 250 ns window, unchanged |
+| gain | trapezoidal | 2e-3 | 20 ps | 4 ps | 10 ns settling and 12 carrier periods (5 ns) a setting, was 24 periods |
+
+Each deck sets these in its .control block with `option`, so every other bench keeps the project's
+gear and reltol 1e-4. The maximum step and reltol are the deck parameters max_step and rel_tol,
+which `--at` can change. Both decks also select KLU, which takes a few percent off the matrix work
+and gives the same points.
+
+- The trapezoidal rule neither damps nor detunes the Q = 10 tank. Gear at a 10 ps step moved the
+  output line by about the pout tolerance, and the trapezoidal rule at reltol 1e-3 rejects no point.
+- The chain's maximum step equals its print step, so the accepted points fall on the grid that
+  linearize writes for tools/spectrum.py and the spectrum takes no interpolation loss.
+- The gain bench reads each level after linearize on its 4 ps grid. The 20 ps step lowers every
+  setting's level by a few hundredths of a dB through that interpolation, nearly equally, so the
+  steps between settings keep their values.
+- The 10 ns of settling in the gain bench stays, because the top setting's level is still rising
+  then and a later window raises it. A window of 12 periods instead of 24 moves the steps far less
+  than a shorter settling.
+- The chain starts its DAC flip-flops from the first code with `.ic`. From the operating point
+  alone they came up metastable or at a code that followed the solver, and the image and
+  counter-IM3 lines in the window followed them by 2 to 3 dB (CI time failures).
+- The chain keeps its 100 ns of settling, because a shorter settling moved the image and
+  counter-IM3 lines.
+
+## After
+
+Each run is one thread on the merged-finger core, with other work sharing the machine. The ff_cold
+runs are the chosen runs of `make convergence`, the others come from
+`signoff sim signoff/elmtx.toml BENCH --corner CORNER --samples 0` with the committed decks.
+
+| Bench | Corner | CPU | Accepted | Rejected | Iterations a point | Device evaluation |
+|---|---|---|---|---|---|---|
+| chain | tt | 5.3 min | 35,280 | 0 | 3.77 | 89% |
+| chain | ss_hot | CHAIN_SS_HOT |
+| chain | ss_hot_bcs | CHAIN_SS_HOT_BCS |
+| chain | ss_cold | CHAIN_SS_COLD |
+| chain | ff_cold | 7.4 min | 35,280 | 0 | 3.88 | 89% |
+| gain | tt | 2.1 min | 8,558 | 11 | 4.22 | 82% |
+| gain | ss_hot | 1.7 min | 8,558 | 0 | 4.13 | 83% |
+| gain | ss_hot_bcs | GAIN_SS_HOT_BCS |
+| gain | ss_cold | GAIN_SS_COLD |
+| gain | ff_cold | 2.0 min | 8,626 | 51 | 4.18 | 84% |
+
+The figures at tt against the decks of 51f3d17:
+
+| Figure | Before | After |
+|---|---|---|
+| pout_dbm | -0.7881 | -0.7945 |
+| sideband_dbc | 48.499 | 47.652 |
+| cim3_dbc | 51.268 | 52.307 |
+| lo_dbc | 58.307 | 62.059 |
+| pdc_mw | 22.655 | 22.674 |
+| span_db | 27.767 | 27.713 |
+| min_step_db | 1.912 | 1.882 |
+| step_error_db | 0.175 | 0.181 |
+
+The chain's image, LO and counter-IM3 lines moved with the start of the DAC flip-flops, not with the
+step control (CI time failures). Every gain step at tt stays within 0.03 dB of its earlier value.
+The largest change is the top step (step9), which the shorter window lowers because the top
+setting's level is still rising.
+
+## Convergence
+
+`make convergence` runs both benches at ff_cold, the slowest corner, at the chosen setting, at half
+the maximum step and at a ten times tighter reltol, and prints every figure with its two
+differences. The figures that have a tolerance:
+
+| Figure | Chosen | Half step | Tight reltol | Tolerance |
+|---|---|---|---|---|
+| chain pout_dbm | 0.2047 | +0.0059 | +0.0001 | 0.05 dB |
+| chain cim3_dbc | 47.229 | +0.095 | +0.123 | 0.5 dB |
+| chain sideband_dbc | 40.672 | +0.056 | +0.056 | 0.5 dB |
+| gain step0 | 3.6919 | +0.0017 | +0.0013 | 0.05 dB |
+| gain step1 | 3.0754 | +0.0019 | +0.0038 | 0.05 dB |
+| gain step2 | 3.2573 | +0.0075 | +0.0088 | 0.05 dB |
+| gain step3 | 3.4511 | +0.0156 | +0.0161 | 0.05 dB |
+| gain step4 | 2.1999 | -0.0126 | -0.0157 | 0.05 dB |
+| gain step5 | 3.4153 | +0.0147 | +0.0154 | 0.05 dB |
+| gain step6 | 2.0949 | -0.0128 | -0.0154 | 0.05 dB |
+| gain step7 | 3.2627 | +0.0135 | +0.0147 | 0.05 dB |
+| gain step8 | 1.8362 | -0.0080 | -0.0081 | 0.05 dB |
+| gain step9 | 1.9792 | +0.0049 | +0.0050 | 0.05 dB |
+
+The other chain figures move by at most 0.042 mW (pdc_mw) and 1.4 mV (the headroom figures). The LO
+line, 62 dBc below the wanted line, moves by 0.42 dB at half the step. Each gain level (gainN_dbv)
+rises by 0.010 to 0.044 dB at half the step, nearly alike at every setting, which is the
+interpolation loss of the 20 ps step. The half-step runs took 11.7 min (chain) and 3.0 min (gain),
+the tight-reltol runs 14.7 min and 4.2 min, with a quarter of their points rejected.
+
+The setting rests on no detail of the divider, mixer or bias sizes or of the model, all of which can
+still change. What the step leaves is the integration and interpolation error at the 2.4 GHz carrier
+and the 4.8 GHz LO, and both references lie within a third of every tolerance. A change that sharpens the
+LO edges or raises the tank's Q should still be followed by `make convergence`.
+
+## Time-outs
+
+signoff/elmtx.toml gives the chain 25 min and the gain bench 8 min a run. That is more than three
+times the slowest chosen run here, so it holds with eight runs sharing the machine in CI, and it
+still covers the tight-reltol runs of `make convergence`.
