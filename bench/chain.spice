@@ -46,7 +46,7 @@ XBALUN rfp rfn out balun
 RLOAD out 0 100
 
 .control
-* The trapezoidal rule keeps the tank's amplitude and tuning at this step, where gear damps and detunes
+* The trapezoidal rule keeps the tank's amplitude and tuning at this step, where gear detunes
 * it. The step and the tolerance were set by a convergence run.
 option method=trap klu reltol=$&rel_tol
 save v(out) v(vdd) i(vdd) v(xdut.mop) v(xdut.mon) v(xdut.xdrv.inp) v(xdut.xdrv.inn) v(rfp) v(rfn)

@@ -90,8 +90,9 @@ def deck(table):
         "RLOAD out 0 100",
         "",
         ".control",
-        "* The steady carrier is integrated by the trapezoidal rule, which neither damps nor detunes the",
-        "* tank as gear does at this step. The step and the tolerance were set by a convergence run.",
+        "* The trapezoidal rule keeps the tank's amplitude and tuning at this step, where gear detunes it.",
+        "* The step and the tolerance were set by a convergence run, and the steps between settings do",
+        "* not feel the interpolation loss that linearize adds at the 20 ps step.",
         "option method=trap klu reltol=$&rel_tol",
         "save v(out) v(vdd) v(xdut.mop) v(xdut.mon)",
     ]

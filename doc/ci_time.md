@@ -1,10 +1,10 @@
 # CI time of the chain and gain benches
 
 The chain and gain benches simulate the whole transmit chain, with the drawn core as its extraction
-with the fingers merged. About 88% of a run is device evaluation, and every time point costs 3.1 to
-4.2 Newton iterations, so the CPU time follows the number of points computed, accepted and rejected.
-Both benches were held back by their step control rather than by their length. The budget is 10 min
-a chain run and 3 min a gain run, at each of the five corners.
+with the fingers merged. Device evaluation takes 81 to 89% of a run, and every time point costs
+3.1 to 4.2 Newton iterations, so the CPU time follows the number of points computed, accepted and
+rejected. Both benches were held back by their step control rather than by their length. The budget
+is 10 min a chain run and 3 min a gain run, at each of the five corners.
 
 ## Before
 
@@ -34,10 +34,11 @@ gear and reltol 1e-4. The maximum step and reltol are the deck parameters max_st
 which `--at` can change. Both decks also select KLU, which takes a few percent off the matrix work
 and gives the same points.
 
-- The trapezoidal rule neither damps nor detunes the Q = 10 tank. Gear at a 10 ps step moved the
-  output line by about the pout tolerance, and the trapezoidal rule at reltol 1e-3 rejects no point.
-- The chain's maximum step equals its print step, so the accepted points fall on the grid that
-  linearize writes for tools/spectrum.py and the spectrum takes no interpolation loss.
+- The trapezoidal rule does not damp the Q = 10 tank and detunes it a quarter as much as gear at
+  the same step. Gear at a 10 ps step lowered the output line noticeably against half the step. At
+  reltol 1e-3 the chain rejects no point.
+- The chain's maximum step equals its print step, so most accepted points fall on the grid that
+  linearize writes for tools/spectrum.py, and little is lost to interpolation.
 - The gain bench reads each level after linearize on its 4 ps grid. The 20 ps step lowers every
   setting's level by a few hundredths of a dB through that interpolation, nearly equally, so the
   steps between settings keep their values.
@@ -59,14 +60,14 @@ runs are the chosen runs of `make convergence`, the others come from
 | Bench | Corner | CPU | Accepted | Rejected | Iterations a point | Device evaluation |
 |---|---|---|---|---|---|---|
 | chain | tt | 5.3 min | 35,280 | 0 | 3.77 | 89% |
-| chain | ss_hot | CHAIN_SS_HOT |
-| chain | ss_hot_bcs | CHAIN_SS_HOT_BCS |
-| chain | ss_cold | CHAIN_SS_COLD |
+| chain | ss_hot | 5.2 min | 35,280 | 0 | 3.58 | 89% |
+| chain | ss_hot_bcs | 5.9 min | 35,280 | 0 | 3.59 | 89% |
+| chain | ss_cold | 6.4 min | 35,280 | 0 | 3.85 | 89% |
 | chain | ff_cold | 7.4 min | 35,280 | 0 | 3.88 | 89% |
 | gain | tt | 2.1 min | 8,558 | 11 | 4.22 | 82% |
 | gain | ss_hot | 1.7 min | 8,558 | 0 | 4.13 | 83% |
-| gain | ss_hot_bcs | GAIN_SS_HOT_BCS |
-| gain | ss_cold | GAIN_SS_COLD |
+| gain | ss_hot_bcs | 1.4 min | 8,558 | 0 | 4.12 | 84% |
+| gain | ss_cold | 1.9 min | 8,558 | 0 | 4.22 | 81% |
 | gain | ff_cold | 2.0 min | 8,626 | 51 | 4.18 | 84% |
 
 The figures at tt against the decks of 51f3d17:

@@ -1,8 +1,8 @@
 # CI time failures
 
 The chain and gain benches were brought inside their CPU budget by their step control, as described
-in CI time of the chain and gain benches. The attempts below failed on the way and are not in the
-committed decks.
+in CI time of the chain and gain benches. The failures below were met on the way. Only the first
+changed a committed deck.
 
 ## Metastable DAC latches at the chain's operating point
 
