@@ -68,7 +68,7 @@ def test_gain_table(datasheet):
     text, out = datasheet
     assert "| 0 | 000 | 11 | 01 | -27.5 | -30.00 | -31.00 |" in text
     assert "| 4 to 5 | 2.5 | 3.00 | 4.00 |" in text
-    assert "the gain bench's logs at ss_cold, ff_cold" in text
+    assert "the gain bench's logs at ss_hot_bcs, ss_cold, ff_cold" in text
     assert (out / "gain_by_corner.png").stat().st_size > 0
     assert "80,000 um2" in text
 
