@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model datasheet clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout core png logic flow model model-convergence model-slip datasheet clean
 
 all: check
 
@@ -103,6 +103,21 @@ datasheet: deps
 # The model bench at one corner, with its block runs; the sign-off runs it at every corner and sample.
 model: deps layout
 	$(SIM) model --corner tt
+
+# The model's time steps against half of each and a ten times tighter reltol, at tt with two
+# mismatch samples. The last step prints the largest difference of each row's figure.
+CONVERGENCE := build/model/convergence
+
+model-convergence: deps layout
+	rm -rf $(CONVERGENCE)
+	$(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/chosen
+	MODEL_STEP_SCALE=0.5 $(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/half_step
+	MODEL_RELTOL=1e-5 $(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/tight_reltol
+	$(PYTHON) -m model.convergence $(CONVERGENCE)/chosen $(CONVERGENCE)/half_step $(CONVERGENCE)/tight_reltol
+
+# The nominal run at tt with the model's fitted filter poles at half their frequency
+model-slip: deps layout
+	MODEL_POLE_SCALE=0.5 $(SIM) model --corner tt --samples 0 --out build/model/slip
 
 clean:
 	rm -rf build

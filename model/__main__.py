@@ -3,9 +3,8 @@ import sys
 import numpy as np
 
 from model import runs
-from model.chain import Chain, cw_pout_dbm, imbalance, irr_textbook_db, tone_figures
+from model.chain import Chain, cw_pout_dbm, imbalance, irr_textbook_db, tone_agreement, tone_figures, tone_sequence
 from model.oqpsk import evm_pct
-from model.plot import plot_spectrum
 from model.waveform import BadWaveform
 
 CW_CODES = (14, 7)
@@ -16,7 +15,7 @@ def report(name, value):
 
 
 def evaluate(context, parameters, responses, nominal):
-    chain = Chain(parameters)
+    chain = Chain(parameters, context.pole_scale)
     figures = tone_figures(chain)
     figures["tone_image_dbc"] = figures.pop("irr_dbc")
     gain_ratio, phase_error = imbalance(chain)
@@ -32,10 +31,16 @@ def evaluate(context, parameters, responses, nominal):
                 ("irr_dbc", "lo_leakage_dbc", "tone_image_dbc", "iq_gain_error_pct", "iq_phase_error_deg",
                  "mixer_gain_error_pct", "mixer_phase_error_deg", "tone_ua")}
 
-    # CW AGAINST THE WHOLE CHAIN
+    # TONE AGAINST THE TRANSISTORS
+    # The clocked baseband run checks the codes, the hold and the filters, and the CW run of the
+    # whole chain checks the conversion and the driver that both tone powers share.
+    codes_i, codes_q = tone_sequence(runs.TONE_LEAD_CODES)
+    current_i, current_q = runs.tone_currents(context, codes_i, codes_q)
+    figures.update(tone_agreement(chain, codes_i, codes_q, current_i, current_q, runs.TONE_LEAD_CODES))
     figures["cw_model_dbm"] = cw_pout_dbm(chain, *CW_CODES)
     figures["cw_chain_dbm"] = runs.chain_cw_dbm(context, *CW_CODES)
-    figures["pout_error_db"] = figures["cw_model_dbm"] - figures["cw_chain_dbm"]
+    figures["cw_error_db"] = figures["cw_model_dbm"] - figures["cw_chain_dbm"]
+    figures["pout_error_db"] = figures["tone_error_db"] + figures["cw_error_db"]
 
     # TONE LOSS AT EACH MIRROR WIDTH
     for width, (frequency, response_i, response_q) in responses.items():
@@ -47,6 +52,9 @@ def evaluate(context, parameters, responses, nominal):
     figures.update({name: evm[name] for name in ("evm_pct", "evm_signal_pct", "evm_noise_pct")})
     figures["noise_i_pa_rthz"] = 1e12 * parameters.noise_i
     figures["noise_q_pa_rthz"] = 1e12 * parameters.noise_q
+    # matplotlib is loaded here only, because a mismatch sample draws no picture
+    from model.plot import plot_spectrum
+
     plot_spectrum(context.folder / "spectrum.png", chain)
     return figures
 

@@ -47,14 +47,18 @@ class Envelope:
 
 
 class Chain:
-    """The chain of one corner, with both filters fitted once."""
+    """The chain of one corner, with both filters fitted once. pole_scale moves every fitted pole
+    by that factor at the same DC gain, to show what a slipped filter does to the figures."""
 
-    def __init__(self, parameters):
+    def __init__(self, parameters, pole_scale=1.0):
         if not isinstance(parameters, BlockParameters):
             raise ModelError("the chain needs BlockParameters")
         self.parameters = parameters
         self.filter_i = fit_filter(parameters.filter_frequency, parameters.filter_i, f"{parameters.corner} filter_i")
         self.filter_q = fit_filter(parameters.filter_frequency, parameters.filter_q, f"{parameters.corner} filter_q")
+        if pole_scale != 1.0:
+            self.filter_i = self.filter_i.scaled(pole_scale)
+            self.filter_q = self.filter_q.scaled(pole_scale)
 
     def code_currents(self, codes_i, codes_q):
         codes_i, codes_q = _codes(codes_i), _codes(codes_q)
@@ -87,9 +91,13 @@ class Chain:
             state = response.periodic_state(current, hold) if periodic else None
             output, _ = response.held(current, hold, OVERSAMPLE, state)
             paths.append(output.ravel())
+        return self.convert(paths[0], paths[1])
+
+    def convert(self, current_i, current_q):
+        """Envelope at the driver input and the load for quad currents on the grid of the codes."""
         parameters = self.parameters
-        driver_input = parameters.conversion_i * paths[0] + parameters.conversion_q * paths[1] + parameters.feedthrough
-        return Envelope(hold / OVERSAMPLE, driver_input, self.driver(driver_input), paths[0], paths[1])
+        driver_input = parameters.conversion_i * current_i + parameters.conversion_q * current_q + parameters.feedthrough
+        return Envelope(1 / SAMPLE_RATE / OVERSAMPLE, driver_input, self.driver(driver_input), current_i, current_q)
 
     def tone(self, table=None):
         codes_i, codes_q = read_code_table(CODE_TABLE) if table is None else table
@@ -124,6 +132,34 @@ def tone_figures(source, table=None):
         "cim3_dbc": dbc(wanted, envelope.line(-3 * FBB)),
         "tone_ua": float(1e6 * abs(envelope.line(FBB, complex_current))),
     }
+
+
+def tone_sequence(lead, table=None):
+    """Codes for a clocked run from rest: the table's last code held from the start, then lead
+    codes and one whole period of the table."""
+    codes_i, codes_q = read_code_table(CODE_TABLE) if table is None else table
+    order = [len(codes_i) - 1] + [index % len(codes_i) for index in range(lead + len(codes_i))]
+    return [int(codes_i[index]) for index in order], [int(codes_q[index]) for index in order]
+
+
+def tone_agreement(source, codes_i, codes_q, current_i, current_q, lead):
+    """Output power of the tone over the sequence's last period, from the model's own baseband and
+    from quad currents measured on the same grid, both taken through the model's conversion and
+    driver. Only the baseband differs, so tone_error_db is the error of the codes, the hold and the
+    fitted filters."""
+    chain = as_chain(source)
+    points = len(codes_i) * OVERSAMPLE
+    current_i, current_q = np.asarray(current_i)[:points], np.asarray(current_q)[:points]
+    if len(current_i) != points or len(current_q) != points:
+        raise ModelError(f"the measured tone holds {len(current_i)} points where the codes need {points}")
+    start = (1 + lead) * OVERSAMPLE
+    powers = {}
+    for name, envelope in (("model", chain.envelope(codes_i, codes_q)), ("transistor", chain.convert(current_i, current_q))):
+        window = Envelope(envelope.step, envelope.driver_input[start:], envelope.output[start:],
+                          envelope.current_i[start:], envelope.current_q[start:])
+        powers[name] = power_dbm(window.line(FBB))
+    return {"tone_model_dbm": powers["model"], "tone_transistor_dbm": powers["transistor"],
+            "tone_error_db": powers["model"] - powers["transistor"]}
 
 
 def cw_pout_dbm(source, code_i, code_q):

@@ -34,6 +34,11 @@ class FittedFilter:
         poles = ", ".join(f"{pole / 1e6:.4g}" for pole in self.poles_hz[np.argsort(-self.poles.real)])
         return f"{self.order} poles (MHz: {poles or 'none'}), fit error {self.fit_error:.2g}"
 
+    def scaled(self, factor):
+        """The same filter with every pole moved by factor and the DC gain kept."""
+        return FittedFilter(self.poles * factor, self.state_a * factor, self.state_b * factor, self.state_c,
+                            self.state_d, self.fit_error)
+
     def response(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         if self.order == 0:

@@ -7,21 +7,26 @@ from pathlib import Path
 import numpy as np
 
 from model.parameters import BlockParameters
-from model.waveform import BadWaveform, read_wrdata
+from model.waveform import BadWaveform, Sweep, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
 MIRROR_WIDTHS = (0, 1, 3, 7)
 NOISE_BAND_HZ = (100e3, 3e6)
+AC_SWEEP = Sweep.decade(20, 10e3, 100e6)
+NOISE_SWEEP = Sweep.decade(10, 100e3, 10e6)
 # Mixer cases: differential DC steps at the diodes in uA, I positive and Q negative. 140 uA is the
 # tone's peak (6.96 codes of 20 uA).
 TONE_STEP_UA = 140.0
 NOMINAL_STEPS = [0.0, TONE_STEP_UA, 1.2 * TONE_STEP_UA, -TONE_STEP_UA]
 SAMPLE_STEPS = [0.0, TONE_STEP_UA, -TONE_STEP_UA]
-NOMINAL_RUN = (11e-9, 8, 2e-12)  # stop, periods in the window, largest step
-SAMPLE_RUN = (4.5e-9, 5, 3e-12)
+NOMINAL_RUN = (11e-9, 8, 4e-12)  # stop, periods in the window, largest step
+SAMPLE_RUN = (2.5e-9, 2, 5e-12)
 SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
+CODE_PERIOD = 1 / 32e6
+TONE_MAX_STEP = 1e-9
+TONE_LEAD_CODES = 2  # codes clocked ahead of the tone's period that is compared
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|transient op|"
@@ -40,6 +45,9 @@ class Context:
     corner: str
     vdd: float
     sample: int | None
+    step_scale: float = 1.0
+    reltol: float | None = None
+    pole_scale: float = 1.0
 
     @classmethod
     def from_environment(cls):
@@ -48,9 +56,12 @@ class Context:
         if missing:
             raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
         seed = os.environ.get("SIGNOFF_SEED", "")
+        reltol = os.environ.get("MODEL_RELTOL", "")
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
-                   float(os.environ["SIGNOFF_VDD"]), int(seed) if seed else None)
+                   float(os.environ["SIGNOFF_VDD"]), int(seed) if seed else None,
+                   float(os.environ.get("MODEL_STEP_SCALE", "1")), float(reltol) if reltol else None,
+                   float(os.environ.get("MODEL_POLE_SCALE", "1")))
 
 
 # SIMULATION
@@ -61,7 +72,8 @@ def simulate(context, name, **tokens):
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     for token, value in tokens.items():
         body = body.replace(f"${token}", str(value))
-    deck = f"{lines[0]}\n.include {context.header}\n.include {context.netlist}\n{body}\n"
+    options = f".options reltol={context.reltol:g}\n" if context.reltol else ""
+    deck = f"{lines[0]}\n.include {context.header}\n.include {context.netlist}\n{options}{body}\n"
     path = context.folder / f"{name}.sp"
     path.write_text(deck)
 
@@ -81,9 +93,9 @@ def simulate(context, name, **tokens):
     return figures
 
 
-def columns(context, filename, needed):
+def columns(context, filename, needed, sweep):
     try:
-        data = read_wrdata(context.folder / filename)
+        data = read_wrdata(context.folder / filename, sweep)
     except BadWaveform as error:
         raise RunError(str(error)) from None
     absent = [name for name in needed if name not in data]
@@ -103,11 +115,23 @@ def window_mean(time, values, start, stop):
 
 def code_currents(context, pairs):
     """Quad currents of each path at the given (I, Q) code pairs; a code left out stays NaN."""
-    lines = []
-    for index, (code_i, code_q) in enumerate(pairs):
-        lines += [f"let code_i_{index} = {code_i}", f"let code_q_{index} = {code_q}"]
-    figures = simulate(context, "core", PAIRS="\n".join(lines),
-                       INDICES=" ".join(str(index) for index in range(len(pairs))))
+    sources, steps = [], []
+    for path in ("i", "q"):
+        for bit in range(4):
+            sources += [f"VD{path.upper()}{bit} d{path}{bit}r 0 0", f"RD{path.upper()}{bit} d{path}{bit}r d{path}{bit} 50"]
+            for node in ("sa", "sb"):
+                name = f"{path}{bit}{node}"
+                sources += [f"VF{name.upper()} f{name} 0 0", f"RF{name.upper()} f{name} xdac{path}.xf{bit}.{node} 100"]
+    for index, codes in enumerate(pairs):
+        for path, code in zip(("i", "q"), codes):
+            for bit in range(4):
+                level = (code >> bit) & 1
+                steps += [f"alter vd{path}{bit} dc = {level * context.vdd:g}",
+                          f"alter vf{path}{bit}sa dc = {(1 - level) * context.vdd:g}",
+                          f"alter vf{path}{bit}sb dc = {level * context.vdd:g}"]
+        steps += ["op", f"let current_i_{index} = i(vsip) - i(vsin)", f"let current_q_{index} = i(vsqp) - i(vsqn)",
+                  f"print current_i_{index} current_q_{index}"]
+    figures = simulate(context, "core", BITS="\n".join(sources), PAIRS="\n".join(steps))
     currents = {"i": np.full(16, np.nan), "q": np.full(16, np.nan)}
     for index, codes in enumerate(pairs):
         for path, code in zip(("i", "q"), codes):
@@ -120,16 +144,22 @@ def code_currents(context, pairs):
 
 # FILTER AND NOISE
 
-def filter_responses(context):
-    simulate(context, "filter")
+def decade_sweep(sweep):
+    per_decade = round((sweep.points - 1) / np.log10(sweep.last / sweep.first))
+    return f"dec {per_decade} {sweep.first:g} {sweep.last:g}"
+
+
+def filter_responses(context, widths=MIRROR_WIDTHS):
+    simulate(context, "filter", WIDTHS=" ".join(str(width) for width in widths), AC_SWEEP=decade_sweep(AC_SWEEP),
+             NOISE_SWEEP=decade_sweep(NOISE_SWEEP))
     responses = {}
-    for width in MIRROR_WIDTHS:
-        data = columns(context, f"filter_w{width}", ["frequency", "re_i", "im_i", "re_q", "im_q"])
+    for width in widths:
+        data = columns(context, f"filter_w{width}", ["frequency", "re_i", "im_i", "re_q", "im_q"], AC_SWEEP)
         responses[width] = (np.real(data["frequency"]), data["re_i"] + 1j * data["im_i"],
                             data["re_q"] + 1j * data["im_q"])
     noise = {}
     for path in ("i", "q"):
-        data = columns(context, f"noise_{path}.txt", ["frequency", "onoise_spectrum"])
+        data = columns(context, f"noise_{path}.txt", ["frequency", "onoise_spectrum"], NOISE_SWEEP)
         frequency, density = data["frequency"], data["onoise_spectrum"]
         band = (frequency >= NOISE_BAND_HZ[0]) & (frequency <= NOISE_BAND_HZ[1])
         noise[path] = float(np.sqrt(np.mean(density[band] ** 2)))
@@ -142,6 +172,7 @@ def mixer_lines(context, steps, run):
     """Phasors of the carrier line at the driver input and the load, and the quad currents, for
     each DC step at the diodes."""
     stop_s, periods, step_s = run
+    step_s *= context.step_scale
     lines = []
     for index, step in enumerate(steps):
         lines.append(f"let bbi_{index} = {max(step, 0) * 1e-6:g}")
@@ -205,6 +236,38 @@ def line_through(currents, path):
     return offset + slope * np.arange(16)
 
 
+# CORE: CLOCKED CODE SEQUENCE
+
+def bit_sources(codes_i, codes_q, vdd, edge=1e-9):
+    """PWL data sources behind 50 ohm for a code sequence clocked at 32 MS/s: code n is captured at
+    n code periods, and the data move to it half a period earlier."""
+    lines = []
+    for path, codes in (("I", codes_i), ("Q", codes_q)):
+        for bit in range(4):
+            levels = [(int(code) >> bit) & 1 for code in codes]
+            points = [f"0 {levels[0] * vdd:g}"]
+            for index in range(1, len(levels)):
+                if levels[index] != levels[index - 1]:
+                    change = (index - 0.5) * CODE_PERIOD
+                    points.append(f"{change:.6g} {levels[index - 1] * vdd:g} {change + edge:.6g} {levels[index] * vdd:g}")
+            name = f"d{path.lower()}{bit}"
+            lines.append(f"V{name.upper()} {name}r 0 PWL({' '.join(points)})")
+            lines.append(f"R{name.upper()} {name}r {name} 50")
+    return "\n".join(lines)
+
+
+def tone_currents(context, codes_i, codes_q, grid=CODE_PERIOD / 32, largest_step=TONE_MAX_STEP):
+    """Quad currents of both paths on a grid of code periods / 32 from t = 0, for codes clocked
+    from the DC state of the first code."""
+    stop = len(codes_i) * CODE_PERIOD
+    largest_step *= context.step_scale
+    tokens = latch_states(codes_i[0], codes_q[0], context.vdd, prefix="")
+    simulate(context, "tone", BITS=bit_sources(codes_i, codes_q, context.vdd), LATCHES=tokens["LATCHES"],
+             GRID=f"{grid:.10g}", TSTOP=f"{stop:.10g}", TMAX=f"{largest_step:.10g}")
+    data = columns(context, "tone.txt", ["time", "current_i", "current_q"], Sweep.linear(grid, stop))
+    return data["current_i"], data["current_q"]
+
+
 # WHOLE CHAIN, STATIC CODES
 
 def chain_cw_dbm(context, code_i, code_q):
@@ -214,7 +277,7 @@ def chain_cw_dbm(context, code_i, code_q):
     return figures["pout_dbm"]
 
 
-def latch_states(code_i, code_q, vdd):
+def latch_states(code_i, code_q, vdd, prefix="xdut."):
     """Code bits for the deck, and the slave latch states of both DACs for those codes. The clock
     stays low, so each slave latch holds, and its state is set for the operating point."""
     tokens, lines = {}, []
@@ -222,7 +285,7 @@ def latch_states(code_i, code_q, vdd):
         for bit in range(4):
             level = (code >> bit) & 1
             tokens[f"D{path}{bit}"] = level
-            node = f"xdut.xdac{path.lower()}.xf{bit}"
+            node = f"{prefix}xdac{path.lower()}.xf{bit}"
             high, low = (vdd, 0.0) if level else (0.0, vdd)
             lines.append(f".ic v({node}.sa)={low:g} v({node}.sb)={high:g} v({node}.sc)={low:g}")
     tokens["LATCHES"] = "\n".join(lines)
@@ -235,7 +298,7 @@ def block_parameters(context, full):
     """full: the nominal run, with every code of the core and the driver's compression. A mismatch
     sample needs only the ratios (image and LO leakage): it takes each path's transfer as the line
     through three measured codes, and leaves the driver's gain flat."""
-    responses, noise = filter_responses(context)
+    responses, noise = filter_responses(context, MIRROR_WIDTHS if full else MIRROR_WIDTHS[-1:])
     if full:
         code_i, code_q = code_currents(context, [(code, code) for code in range(16)])
         cases = mixer_lines(context, NOMINAL_STEPS, NOMINAL_RUN)

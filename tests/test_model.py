@@ -9,19 +9,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import oqpsk  # noqa: E402
-from model.chain import (FBB, Chain, cw_pout_dbm, imbalance, irr_dbc, irr_textbook_db, tone_figures,  # noqa: E402
-                         worst)
+from model.chain import (FBB, OVERSAMPLE, Chain, cw_pout_dbm, imbalance, irr_dbc, irr_textbook_db,  # noqa: E402
+                         tone_agreement, tone_figures, tone_sequence, worst)
 from model.filter import fit_filter  # noqa: E402
 from model.parameters import (IDEAL_CODE_CURRENT, IDEAL_CONVERSION, IDEAL_DRIVER_GAIN, ModelError,  # noqa: E402
                               ideal_parameters)
 from model.plot import plot_spectrum  # noqa: E402
-from model.waveform import BadWaveform, read_ac_response, read_wrdata  # noqa: E402
+from model.waveform import BadWaveform, Sweep, read_ac_response, read_wrdata  # noqa: E402
 from tools.codetable import read as read_code_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 BENCH_TABLE = read_code_table(ROOT / "bench" / "codetable.csv")
 QUADRATURE_TABLE = read_code_table(CASES / "quadrature_table.csv")
 FREQUENCY = np.logspace(4, 8, 121)
+CASE_SWEEP = Sweep.decade(4, 10e3, 100e6)  # the sweep that wrote ac_pole.txt
 
 
 def sinc(x):
@@ -239,7 +240,7 @@ def test_codes_left_out_of_a_run():
 
 # WAVEFORM FILES
 def test_ac_file_reads_complex_columns():
-    frequency, response = read_ac_response(CASES / "ac_pole.txt", "i(vsip)")
+    frequency, response = read_ac_response(CASES / "ac_pole.txt", "i(vsip)", CASE_SWEEP)
     assert response == pytest.approx(7.5 / (1 + 1j * frequency / 10e6), rel=1e-6)
     fitted = fit_filter(frequency, response)
     assert fitted.poles_hz == pytest.approx([-10e6], rel=1e-4)
@@ -248,20 +249,103 @@ def test_ac_file_reads_complex_columns():
 def test_truncated_file_fails():
     path = CASES / "ac_truncated.txt"
     with pytest.raises(BadWaveform, match="ac_truncated.txt ends in the middle of a line"):
-        read_wrdata(path)
+        read_wrdata(path, CASE_SWEEP)
+
+
+def test_file_cut_at_a_line_end_fails():
+    # 11 of 17 points, every line whole
+    with pytest.raises(BadWaveform, match="ac_cut_at_line_end.txt holds 11 points where the deck asked for 17"):
+        read_ac_response(CASES / "ac_cut_at_line_end.txt", "i(vsip)", CASE_SWEEP)
+
+
+def test_file_of_another_span_fails():
+    with pytest.raises(BadWaveform, match="spans 10000 to 1e\\+08 where the deck asked for 10000 to 1e\\+09"):
+        read_wrdata(CASES / "ac_pole.txt", Sweep(17, 10e3, 1e9))
+
+
+@pytest.mark.parametrize("sweep, points", [(Sweep.decade(20, 10e3, 100e6), 81), (Sweep.decade(10, 100e3, 10e6), 21),
+                                           (Sweep.linear(1 / 32e6 / 32, 11 / 32e6), 353)])
+def test_sweep_point_counts(sweep, points):
+    assert sweep.points == points
 
 
 def test_garbled_file_fails():
     path = CASES / "ac_garbled.txt"
     with pytest.raises(BadWaveform, match=r"ac_garbled.txt:10: a value is not a number"):
-        read_ac_response(path, "i(vsip)")
+        read_ac_response(path, "i(vsip)", CASE_SWEEP)
 
 
 def test_ac_file_needs_its_vector(tmp_path):
     with pytest.raises(BadWaveform, match="needs the columns frequency and i\\(vsqp\\)"):
-        read_ac_response(CASES / "ac_pole.txt", "i(vsqp)")
+        read_ac_response(CASES / "ac_pole.txt", "i(vsqp)", CASE_SWEEP)
     with pytest.raises(BadWaveform, match="is missing"):
-        read_ac_response(tmp_path / "bbac.txt", "i(vsip)")
+        read_ac_response(tmp_path / "bbac.txt", "i(vsip)", CASE_SWEEP)
+
+
+# TONE AGAINST THE TRANSISTORS
+def one_pole_tone(codes, corner_hz, hold=1 / 32e6):
+    """Quad current of a path whose filter is a single pole, in closed form on the model's grid,
+    from the DC state of the first code."""
+    current = IDEAL_CODE_CURRENT * (np.asarray(codes, dtype=float) - 7.5)
+    decay = np.exp(-2 * np.pi * corner_hz * hold / OVERSAMPLE * np.arange(OVERSAMPLE))
+    level, output = current[0], []
+    for value in current:
+        output.append(value + (level - value) * decay)
+        level = value + (level - value) * decay[-1] * np.exp(-2 * np.pi * corner_hz * hold / OVERSAMPLE)
+    return np.concatenate(output)
+
+
+def write_tone(path, current_i, current_q, step=1 / 32e6 / OVERSAMPLE):
+    time = step * np.arange(len(current_i))
+    rows = [" time current_i current_q"] + [f" {a:.10e} {b:.10e} {c:.10e}" for a, b, c in zip(time, current_i, current_q)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def measured_tone(tmp_path, codes_i, codes_q, corner_hz):
+    current_i, current_q = one_pole_tone(codes_i, corner_hz), one_pole_tone(codes_q, corner_hz)
+    path = tmp_path / "tone.txt"
+    step = 1 / 32e6 / OVERSAMPLE
+    write_tone(path, np.append(current_i, current_i[-1]), np.append(current_q, current_q[-1]))
+    data = read_wrdata(path, Sweep.linear(step, len(codes_i) / 32e6))
+    return data["current_i"], data["current_q"]
+
+
+def test_tone_sequence_holds_one_period():
+    codes_i, codes_q = tone_sequence(2)
+    assert len(codes_i) == 11
+    assert (codes_i[0], codes_q[0]) == (BENCH_TABLE[0][7], BENCH_TABLE[1][7])
+    assert sorted(codes_i[3:]) == sorted(BENCH_TABLE[0])
+
+
+def test_tone_agrees_with_a_matching_filter(tmp_path):
+    parameters = ideal_parameters(filter_frequency=FREQUENCY, filter_i=one_pole(10e6), filter_q=one_pole(10e6))
+    codes_i, codes_q = tone_sequence(2)
+    current_i, current_q = measured_tone(tmp_path, codes_i, codes_q, 10e6)
+    figures = tone_agreement(parameters, codes_i, codes_q, current_i, current_q, 2)
+    assert abs(figures["tone_error_db"]) < 0.01
+    # close to the steady state of the tone after the lead
+    steady = tone_figures(parameters)["pout_dbm"]
+    assert figures["tone_model_dbm"] == pytest.approx(steady, abs=0.1)
+
+
+@pytest.mark.parametrize("scale, least, most", [(0.5, -2.5, -1.0), (2.0, 0.3, 0.7)])
+def test_slipped_filter_moves_the_tone_error(tmp_path, scale, least, most):
+    # The transistors keep the 10 MHz pole and the model's fitted pole is moved. Halving it costs
+    # the tone more than 1 dB; doubling it gains only what the tone itself gains.
+    parameters = ideal_parameters(filter_frequency=FREQUENCY, filter_i=one_pole(10e6), filter_q=one_pole(10e6))
+    codes_i, codes_q = tone_sequence(2)
+    current_i, current_q = measured_tone(tmp_path, codes_i, codes_q, 10e6)
+    slipped = tone_agreement(Chain(parameters, pole_scale=scale), codes_i, codes_q, current_i, current_q, 2)
+    assert least < slipped["tone_error_db"] < most
+    own = tone_figures(Chain(parameters, pole_scale=scale))["pout_dbm"] - tone_figures(parameters)["pout_dbm"]
+    assert slipped["tone_error_db"] == pytest.approx(own, abs=0.1)
+
+
+def test_tone_needs_the_whole_grid(tmp_path):
+    codes_i, codes_q = tone_sequence(2)
+    current_i, current_q = measured_tone(tmp_path, codes_i, codes_q, 10e6)
+    with pytest.raises(ModelError, match="points where the codes need"):
+        tone_agreement(ideal_parameters(), codes_i, codes_q, current_i[:100], current_q[:100], 2)
 
 
 # O-QPSK EVM

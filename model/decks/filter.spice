@@ -65,15 +65,14 @@ set wr_singlescale
 set wr_vecnames
 
 * TRANSFER AT EACH MIRROR WIDTH
-* The gain table uses widths 0, 1, 3 and 7.
-foreach width 0 1 3 7
+foreach width $WIDTHS
   let bit2 = floor($width / 4)
   let bit1 = floor($width / 2) - 2 * bit2
   let bit0 = $width - 2 * floor($width / 2)
   alter vmw2 dc = $&bit2 * $&vdd_now
   alter vmw1 dc = $&bit1 * $&vdd_now
   alter vmw0 dc = $&bit0 * $&vdd_now
-  ac dec 20 10k 100meg
+  ac $AC_SWEEP
   let transfer_i = (i(vsip) - i(vsin)) / 1u
   let transfer_q = (i(vsqp) - i(vsqn)) / 1u
   let re_i = real(transfer_i)
@@ -87,10 +86,10 @@ end
 alter vmw2 dc = $&vdd_now
 alter vmw1 dc = $&vdd_now
 alter vmw0 dc = $&vdd_now
-noise v(nip, nin) iip dec 10 100k 10meg
+noise v(nip, nin) iip $NOISE_SWEEP
 setplot previous
 wrdata noise_i.txt onoise_spectrum
-noise v(nqp, nqn) iqp dec 10 100k 10meg
+noise v(nqp, nqn) iqp $NOISE_SWEEP
 setplot previous
 wrdata noise_q.txt onoise_spectrum
 .endc
