@@ -104,16 +104,19 @@ datasheet: deps
 model: deps layout
 	$(SIM) model --corner tt
 
-# The model's time steps against half of each and a ten times tighter reltol, at tt with two
-# mismatch samples. The last step prints the largest difference of each row's figure.
+# The model's time steps against half of each and a ten times tighter reltol, and its short mixer
+# cases against twice their length, at tt with four mismatch samples. The last step prints the
+# largest difference of each row's figure.
 CONVERGENCE := build/model/convergence
 
 model-convergence: deps layout
 	rm -rf $(CONVERGENCE)
-	$(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/chosen
-	MODEL_STEP_SCALE=0.5 $(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/half_step
-	MODEL_RELTOL=1e-5 $(SIM) model --corner tt --samples 2 --out $(CONVERGENCE)/tight_reltol
-	$(PYTHON) -m model.convergence $(CONVERGENCE)/chosen $(CONVERGENCE)/half_step $(CONVERGENCE)/tight_reltol
+	$(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/chosen
+	MODEL_STEP_SCALE=0.5 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/half_step
+	MODEL_RELTOL=1e-5 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/tight_reltol
+	MODEL_LENGTH_SCALE=2 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/double_length
+	$(PYTHON) -m model.convergence $(CONVERGENCE)/chosen $(CONVERGENCE)/half_step $(CONVERGENCE)/tight_reltol \
+	  $(CONVERGENCE)/double_length
 
 # The nominal run at tt with the model's fitted filter poles at half their frequency
 model-slip: deps layout

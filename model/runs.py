@@ -19,9 +19,9 @@ NOISE_SWEEP = Sweep.decade(10, 100e3, 10e6)
 # Mixer cases: differential DC steps at the diodes in uA, I positive and Q negative. 140 uA is the
 # tone's peak (6.96 codes of 20 uA).
 TONE_STEP_UA = 140.0
-NOMINAL_STEPS = [0.0, TONE_STEP_UA, 1.2 * TONE_STEP_UA, -TONE_STEP_UA]
 SAMPLE_STEPS = [0.0, TONE_STEP_UA, -TONE_STEP_UA]
-NOMINAL_RUN = (11e-9, 8, 4e-12)  # stop, periods in the window, largest step
+DRIVER_STEPS = [TONE_STEP_UA, 1.2 * TONE_STEP_UA]
+DRIVER_RUN = (8e-9, 8, 4e-12)  # stop, periods in the window, largest step
 SAMPLE_RUN = (2.5e-9, 2, 5e-12)
 SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
 CODE_PERIOD = 1 / 32e6
@@ -48,6 +48,7 @@ class Context:
     step_scale: float = 1.0
     reltol: float | None = None
     pole_scale: float = 1.0
+    length_scale: float = 1.0
 
     @classmethod
     def from_environment(cls):
@@ -61,29 +62,31 @@ class Context:
                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
                    float(os.environ["SIGNOFF_VDD"]), int(seed) if seed else None,
                    float(os.environ.get("MODEL_STEP_SCALE", "1")), float(reltol) if reltol else None,
-                   float(os.environ.get("MODEL_POLE_SCALE", "1")))
+                   float(os.environ.get("MODEL_POLE_SCALE", "1")), float(os.environ.get("MODEL_LENGTH_SCALE", "1")))
 
 
 # SIMULATION
 
-def simulate(context, name, **tokens):
-    """Run one deck of model/decks and return the figures that it printed."""
+def simulate(context, name, label=None, **tokens):
+    """Run one deck of model/decks and return the figures that it printed. label names the run's
+    files where a deck runs twice."""
     lines = (DECKS / f"{name}.spice").read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     for token, value in tokens.items():
         body = body.replace(f"${token}", str(value))
     options = f".options reltol={context.reltol:g}\n" if context.reltol else ""
     deck = f"{lines[0]}\n.include {context.header}\n.include {context.netlist}\n{options}{body}\n"
-    path = context.folder / f"{name}.sp"
+    label = label or name
+    path = context.folder / f"{label}.sp"
     path.write_text(deck)
 
     result = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (context.folder / f"{name}.log").write_text(log)
+    (context.folder / f"{label}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or bad:
         detail = "; ".join(bad[:5]) or f"exit status {result.returncode}"
-        raise RunError(f"{name} run failed ({detail}), see {name}.log")
+        raise RunError(f"{label} run failed ({detail}), see {label}.log")
 
     figures = {}
     for line in log.splitlines():
@@ -168,7 +171,7 @@ def filter_responses(context, widths=MIRROR_WIDTHS):
 
 # DIVIDER, MIXER AND DRIVER
 
-def mixer_lines(context, steps, run):
+def mixer_lines(context, steps, run, label="mixer"):
     """Phasors of the carrier line at the driver input and the load, and the quad currents, for
     each DC step at the diodes."""
     stop_s, periods, step_s = run
@@ -177,7 +180,7 @@ def mixer_lines(context, steps, run):
     for index, step in enumerate(steps):
         lines.append(f"let bbi_{index} = {max(step, 0) * 1e-6:g}")
         lines.append(f"let bbq_{index} = {max(-step, 0) * 1e-6:g}")
-    figures = simulate(context, "mixer", STEPS="\n".join(lines), TSTOP=f"{stop_s:g}", PERIODS=periods,
+    figures = simulate(context, "mixer", label, STEPS="\n".join(lines), TSTOP=f"{stop_s:g}", PERIODS=periods,
                        TSTEP=f"{step_s:g}", INDICES=" ".join(str(index) for index in range(len(steps))))
     cases = []
     for index, step in enumerate(steps):
@@ -195,26 +198,35 @@ def mixer_lines(context, steps, run):
                       "idc": value["idc"], "qdc": value["qdc"],
                       "lo": complex(value["lo_re"], value["lo_im"])})
 
-    # The divider restarts in each case, and must start in the same state every time, or the
-    # cases cannot be combined.
+    return cases
+
+
+def same_divider_state(cases):
+    """The divider restarts in each case, and must start in the same state every time, or the
+    cases cannot be combined."""
     for index, case in enumerate(cases[1:], 1):
         turn = np.degrees(abs(np.angle(case["lo"] / cases[0]["lo"])))
         if turn > 45:
             raise RunError(f"the divider started {turn:.0f} degrees away in case {index}")
-    return cases
 
 
-def mixer_parameters(cases):
+def mixer_parameters(cases, settled=None):
     """Conversion of each path and the LO feedthrough at the driver input: the line of each case
     is conversion_i * idc + conversion_q * qdc + feedthrough, solved over the cases without a step
-    and with the tone's step, as in the mixmc bench."""
+    and with the tone's step, as in the mixmc bench. A settled case (a long run with the tone's
+    step in I) scales all three to its own level, keeping their ratios."""
     used = [case for case in cases if abs(case["step_ua"]) in (0.0, TONE_STEP_UA)]
     currents = np.array([[case["idc"], case["qdc"], 1.0] for case in used])
     lines = np.array([case["input"] for case in used])
     if np.linalg.matrix_rank(currents) < 3:
         raise RunError("the mixer cases do not separate I, Q and the feedthrough")
     solution = np.linalg.lstsq(currents, lines, rcond=None)[0]
-    return complex(solution[0]), complex(solution[1]), complex(solution[2])
+    conversion_i, conversion_q, feedthrough = (complex(value) for value in solution)
+    if settled is not None:
+        predicted = conversion_i * settled["idc"] + conversion_q * settled["qdc"] + feedthrough
+        scale = settled["input"] / predicted
+        conversion_i, conversion_q, feedthrough = conversion_i * scale, conversion_q * scale, feedthrough * scale
+    return conversion_i, conversion_q, feedthrough
 
 
 def driver_curve(cases):
@@ -271,7 +283,9 @@ def tone_currents(context, codes_i, codes_q, grid=CODE_PERIOD / 32, largest_step
 # WHOLE CHAIN, STATIC CODES
 
 def chain_cw_dbm(context, code_i, code_q):
-    figures = simulate(context, "chaincw", **latch_states(code_i, code_q, context.vdd))
+    stop, periods, _ = DRIVER_RUN
+    figures = simulate(context, "chaincw", TSTOP=f"{stop * context.length_scale:g}", PERIODS=periods,
+                       **latch_states(code_i, code_q, context.vdd))
     if "pout_dbm" not in figures:
         raise RunError("the chain run printed no pout_dbm")
     return figures["pout_dbm"]
@@ -299,16 +313,22 @@ def block_parameters(context, full):
     sample needs only the ratios (image and LO leakage): it takes each path's transfer as the line
     through three measured codes, and leaves the driver's gain flat."""
     responses, noise = filter_responses(context, MIRROR_WIDTHS if full else MIRROR_WIDTHS[-1:])
+    stop, periods, step = SAMPLE_RUN
+    cases = mixer_lines(context, SAMPLE_STEPS, (stop * context.length_scale, periods, step))
     if full:
         code_i, code_q = code_currents(context, [(code, code) for code in range(16)])
-        cases = mixer_lines(context, NOMINAL_STEPS, NOMINAL_RUN)
-        amplitude, gain = driver_curve(cases)
+        stop, periods, step = DRIVER_RUN
+        driven = mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver")
+        same_divider_state(cases + driven)
+        amplitude, gain = driver_curve(driven)
+        conversion_i, conversion_q, feedthrough = mixer_parameters(cases, driven[0])
+        cases = cases + driven
     else:
         code_i, code_q = code_currents(context, SAMPLE_CODE_PAIRS)
         code_i, code_q = line_through(code_i, "i"), line_through(code_q, "q")
-        cases = mixer_lines(context, SAMPLE_STEPS, SAMPLE_RUN)
+        same_divider_state(cases)
         amplitude, gain = np.array([0.0, 10.0]), np.array([1.0, 1.0], complex)
-    conversion_i, conversion_q, feedthrough = mixer_parameters(cases)
+        conversion_i, conversion_q, feedthrough = mixer_parameters(cases)
     frequency, filter_i, filter_q = responses[max(MIRROR_WIDTHS)]
     parameters = BlockParameters(
         corner=context.corner,

@@ -348,6 +348,26 @@ def test_tone_needs_the_whole_grid(tmp_path):
         tone_agreement(ideal_parameters(), codes_i, codes_q, current_i[:100], current_q[:100], 2)
 
 
+# MIXER CASES
+def mixer_case(step_ua, conversion_i, conversion_q, feedthrough, scale=1.0):
+    idc = step_ua * 1e-6 if step_ua > 0 else 1e-8
+    qdc = -step_ua * 1e-6 if step_ua < 0 else -2e-8
+    line = scale * (conversion_i * idc + conversion_q * qdc + feedthrough)
+    return {"step_ua": step_ua, "input": line, "idc": idc, "qdc": qdc}
+
+
+def test_mixer_cases_solve_the_conversions():
+    from model.runs import mixer_parameters
+
+    known = (135 * np.exp(0.3j), 133j * np.exp(0.3j), 2e-4 - 1e-4j)
+    cases = [mixer_case(step, *known) for step in (0.0, 140.0, -140.0)]
+    assert mixer_parameters(cases) == pytest.approx(known, rel=1e-9)
+
+    # a settled case 2% above the short ones lifts all three and keeps their ratios
+    settled = mixer_case(140.0, *known, scale=1.02)
+    assert mixer_parameters(cases, settled) == pytest.approx([1.02 * value for value in known], rel=1e-9)
+
+
 # O-QPSK EVM
 def test_chip_table():
     # Symbols 0, 1, 8 and 15 as typed from the standard's symbol-to-chip table

@@ -55,13 +55,14 @@ RLOAD out 0 100
 
 .control
 save v(out) v(flo_ghz)
-tran 10p 16n
+tran 10p $TSTOP
 
 * CARRIER LINE
-* Twenty output periods at the end of the run, after the tank has settled.
+* Read over the same periods as the model's long mixer cases, because the divider's bias is still
+* settling slowly there.
 let tout = 2e-9 / v(flo_ghz)[0]
-let t1 = 16e-9
-let t0 = t1 - 20 * tout
+let t1 = $TSTOP
+let t0 = t1 - $PERIODS * tout
 let phase = 2 * pi * time / tout
 let out_cos = v(out) * cos(phase)
 let out_sin = v(out) * sin(phase)

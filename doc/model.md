@@ -5,8 +5,8 @@ that corner. It follows the signal as the transistors carry it: 4-bit codes at 3
 mirror's DC transfer, each path's filter, the mixer's conversion into the 2.4 GHz line at the
 driver input, and the driver with its balun into 100 ohm. It gives the figures that the chain
 bench cannot reach in CI time (image rejection per mismatch sample, LO leakage, O-QPSK EVM) and
-the CW output power that is compared with the transistors. The code is in model/, and its tests
-run with `make test`.
+the tone's output power that is compared with the transistors. The code is in model/, and its
+tests run with `make test`.
 
 ## Equations
 
@@ -46,7 +46,9 @@ held codes.
 | lo_leakage_dbc | wanted line over the line at the carrier |
 | cim3_dbc | wanted line over the counter-IM3 line at -12 MHz |
 | tone_ua | the tone's line in iI + j iQ at +4 MHz, the per-path peak of the filtered tone |
-| CW output power | the carrier line for two static codes |
+| cw_model_dbm, cw_chain_dbm | the carrier line for the static codes (14, 7), from the model and from the whole chain |
+| tone_model_dbm, tone_transistor_dbm | wanted line over the last period of the clocked tone sequence, from the model's baseband and from the measured quad currents |
+| pout_error_db | tone_error_db + cw_error_db, defined under "Agreement with the transistors" |
 | evm_pct | O-QPSK EVM, simulated error and noise estimate added in rms |
 
 The image rejection is the textbook one, (1 + g^2 + 2 g cos p) / (1 + g^2 - 2 g cos p), where
@@ -90,11 +92,14 @@ bbcore is its extracted layout there.
 | code_current_i, code_current_q | A, 16 each | core | DC current into each path's quads at each code, two DACs, bias and bbcore at the top setting with the mixer as load, offset and DAC unit mismatch included |
 | filter_frequency, filter_i, filter_q | Hz, any scale | filter | small-signal quad current over DAC current of each path at mirror widths 0, 1, 3 and 7, 10 kHz to 100 MHz; the model uses width 7 |
 | conversion_i, conversion_q, feedthrough | V/A, V | mixer | the 2.4 GHz line at the driver input in each case is conversion_i times the I quad current, plus conversion_q times the Q quad current, plus the feedthrough, solved over the case without a step and the tone-sized steps in I and in Q |
-| driver_input_v, driver_gain | V, complex | mixer (nominal) | the lines at the driver input and at the 100 ohm load for the steps in I, output over input |
+| driver_input_v, driver_gain | V, complex | mixer, long cases (nominal) | the lines at the driver input and at the 100 ohm load for the steps in I, output over input |
 | noise_i, noise_q | A/sqrt(Hz) | filter | .noise of each path's quad current, rms over 100 kHz to 3 MHz |
 
-The core deck holds the DAC clock low and sets each DAC slave latch for the operating point of
-each code pair, so the filters have settled by definition. The nominal run takes all sixteen codes
+The core deck holds the DAC clock low, so each DAC slave latch holds, and pins the slave latch
+nodes with sources behind 100 ohm to the state of each code pair. Each pair is then a plain
+operating point (`op`), and the sources are moved with `alter` without re-reading the netlist.
+Once a latch agrees with its source, the source carries no current, so the pinning does not load
+the DAC. The nominal run takes all sixteen codes
 on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
 each path's least-squares line through its three codes.
 
@@ -102,19 +107,95 @@ The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) 
 differential step in one path, and drives the divider, the mixer, the driver, the balun and the
 100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
 divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
-the last output periods. The nominal run has four cases (no step, 140 and 168 uA in I, 140 uA in
-Q) of 11 ns at a 2 ps step, read over eight periods. A mismatch sample has three (no step, 140 uA
-in I, 140 uA in Q) of 4.5 ns at a 3 ps step, read over five periods, because it needs only the
-ratios (image and LO leakage), and its driver gain is left flat. A case whose divider started in
+the last output periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of
+2.5 ns at a 5 ps step, read over two periods. They give the ratios that image rejection and LO
+leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 11 ns at a 4 ps step,
+read over eight periods, because the output line settles slowly with the tank and the divider's
+bias. They give the driver curve, and the 140 uA case scales the short cases' conversions and
+feedthrough to its settled level, with their ratios kept. A mismatch sample leaves the driver's
+gain flat, and runs the filter deck at the top width only. A case whose divider started in
 the other state (its output phase more than 45 degrees from the first case's) fails the run.
 
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
-held at I = 14 and Q = 7, after the same latch set-up, and reads the carrier line at the load over
-the last twenty output periods of 16 ns. pout_error_db is the model's CW output power for those
-codes less that of the chain.
+held at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the
+load over the last twenty output periods of 16 ns.
+
+Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
+checked for the number of points and the first and last abscissa that its deck asked for. The
+sweeps are defined once in model/runs.py and written into the decks from there. A file that is
+cut off, even at a line end, or that was written by another run fails the bench.
+
+## Agreement with the transistors
+
+The row model_agreement holds the model's tone power against the transistors. A whole-chain run
+of a tone period costs about 4 s of CPU a nanosecond, so the comparison is split at the quads,
+where the model itself is split:
+
+- The tone deck clocks both DACs at 32 MS/s through the code table (bench/codetable.csv) into
+  bbcore, with the mixer quads at rest as load, as in the core and filter decks. The run starts
+  from the operating point of the table's last code and clocks two lead codes and one whole
+  period of the table, 11 codes or 344 ns. It writes both quad currents on the model's grid of
+  32 points a code (0.98 ns), with a largest step of 1 ns.
+- The model computes the envelope of the same 11 codes from the DC state of the first one, with
+  its code currents, the 32 MS/s hold and its fitted filters.
+- Both baseband envelopes go through the model's conversion and driver, and tone_error_db is the
+  difference of the wanted line over the last period. The RF part is the same on both sides, so
+  this term holds only the codes, the hold and the filter fit.
+- cw_error_db is cw_model_dbm less cw_chain_dbm. It holds the conversion, the driver curve and
+  the top-level wiring against an independent whole-chain run at static codes.
+
+pout_error_db is the sum of the two terms. It rests on the model's own assumption that the RF
+part has no memory across the 4 MHz offsets, so that a baseband error and a carrier error add in
+dB.
+
+The lead codes were chosen so that a slipped filter shows. The slowest fitted pole at tt is near
+10 MHz (16 ns), and over the last period of the run a filter whose poles sit at half their
+frequency loses 1.49 dB against the transistors, where the tone's steady state loses 1.52 dB. With
+no lead codes the period would include the start and show only 0.8 dB. Note that the opposite
+slip, poles at twice their frequency, gains the tone only about 0.5 dB at tt, because the filter
+costs only 0.65 dB at 4 MHz there, so no tone figure can move by more. The tests check both
+directions on a single-pole filter.
+
+| Run | tone_error_db | cw_error_db | pout_error_db | Source |
+|---|---|---|---|---|
+| tt, fitted poles | 0.013 | -0.379 | -0.367 | `make model` |
+| tt, fitted poles at half their frequency | SLIP_TONE | SLIP_CW | SLIP_POUT | `make model-slip` |
+
+The tone deck's hold is the DACs' own, so the model's ideal hold is checked with it. The DAC's
+clock-to-output delay is not modelled, and shows as a phase of the wanted line only, which the
+power comparison does not see.
 
 The model rejects a driver input that goes more than 10% beyond the highest measured amplitude,
 because the gain beyond the curve is unknown.
+
+## Run time and convergence
+
+The bench runs its decks one after another in one command. Measured here at tt on 8 shared cores:
+
+| Run | Before | Now | Source |
+|---|---|---|---|
+| nominal, whole bench | 4 min 51 s | 3 min 30 s | `make model` |
+| core deck, 16 codes | 41 s | 5 s | `make model` |
+| mismatch sample, whole | about 40 s | SAMPLE_TIME | `make model-convergence` |
+
+The core's codes were the largest saving. Each code was a 20 ps transient after an operating
+point held by .ic, which re-read the netlist and stepped gmin every time. The new deck sets the
+latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
+the held latches every time and only delays gmin stepping.
+
+The steps of the mixer and tone decks were set from `make model-convergence`, which runs the bench
+at tt with two mismatch samples at the chosen steps, at half of each step (MODEL_STEP_SCALE=0.5)
+and at a reltol of 1e-5 (MODEL_RELTOL), and prints the largest difference of each row's figure
+over the nominal run and the samples. The chaincw deck keeps its 10 ps step and is not scaled. Each difference must stay below a tenth of its row's
+margin in the last sign-off (3.58 dB for irr, 6.4 dB short for lo_leakage, 4.0 points for evm and
+0.57 dB for pout_error).
+
+CONVERGENCE_TABLE
+
+The sample cases were also shortened, from 4.5 ns read over five periods to 2.5 ns read over two.
+The ratios that a sample needs settle within that time, but the LO feedthrough is still moving
+slowly as the divider's bias node follows the LO, so no committed run yet compares the two lengths
+and the change stays open.
 
 ## What the model leaves out
 

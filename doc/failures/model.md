@@ -73,3 +73,19 @@ The mixmc bench called its 70 uA step the code table's tone peak. A code moves 2
 differential DAC current, so the peak of 6.96 codes is 139 uA, and 70 uA is half of it. The
 model's mixer deck steps 140 uA, and the comments in bench/mixmc.spice and doc/mismatch_runs.md
 now say so. The mixmc figures themselves were not rerun.
+
+## Agreement that never saw the filter
+
+model_agreement compared the model's CW power at static codes (14, 7) with a 16 ns CW run of the
+whole chain. Both sides were at nearly the same operating point, and neither passed through the
+filter, the hold or the code table, so a filter fitted with its poles at half their frequency
+moved the model's tone by more than 1.5 dB and left the figure where it was. The figure now adds
+the tone's error from a clocked baseband run (the tone deck) to the CW error, as described in the
+model's notes under "Agreement with the transistors".
+
+## A file cut at a line end
+
+The reader refused a file that ended in the middle of a line, but a file cut after a whole line
+was read, and the filter fit then extrapolated from the points that were left. Every file is now
+checked for the point count and span that its deck asked for (tests/cases/ac_cut_at_line_end.txt
+holds 11 of 17 points and must fail).
