@@ -37,8 +37,8 @@ class Sweep:
 
 def read_wrdata(path, sweep=None):
     """Columns by name from a file written with wr_singlescale and wr_vecnames, checked against the
-    sweep that the deck asked for when one is given. ngspice writes a complex vector as two columns under one name,
-    which come back as one complex column."""
+    sweep that the deck asked for when one is given. ngspice writes a complex vector as two columns
+    under one name, which come back as one complex column."""
     path = Path(path)
     if not path.exists():
         raise BadWaveform(f"{path} is missing")

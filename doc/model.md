@@ -99,8 +99,7 @@ The core deck holds the DAC clock low, so each DAC slave latch holds, and pins t
 nodes with sources behind 100 ohm to the state of each code pair. Each pair is then a plain
 operating point (`op`), and the sources are moved with `alter` without re-reading the netlist.
 Once a latch agrees with its source, the source carries no current, so the pinning does not load
-the DAC. The nominal run takes all sixteen codes
-on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
+the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
 each path's least-squares line through its three codes.
 
 The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a
@@ -108,17 +107,20 @@ differential step in one path, and drives the divider, the mixer, the driver, th
 100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
 divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
 the last output periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of
-2.5 ns at a 5 ps step, read over two periods. They give the ratios that image rejection and LO
-leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 11 ns at a 4 ps step,
-read over eight periods, because the output line settles slowly with the tank and the divider's
-bias. They give the driver curve, and the 140 uA case scales the short cases' conversions and
-feedthrough to its settled level, with their ratios kept. A mismatch sample leaves the driver's
-gain flat, and runs the filter deck at the top width only. A case whose divider started in
-the other state (its output phase more than 45 degrees from the first case's) fails the run.
+2.5 ns at a 3 ps step, read over two periods. They give the ratios that image rejection and LO
+leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step,
+read over the last eight periods, because the output line at the load settles slowly with the
+tank. They give the driver curve, and the 140 uA case scales the short cases' conversions and
+feedthrough to its own level, with their ratios kept. A mismatch sample leaves the driver's gain
+flat, and runs the filter deck at the top width only. A case whose divider started in the other
+state (its output phase more than 45 degrees from the first case's) fails the run.
 
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
 held at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the
-load over the last twenty output periods of 16 ns.
+load over the same eight periods at the end of 8 ns. Note that no run of the model is settled in
+full. The divider's bias node (3.7 pF on its diode) follows the LO over several nanoseconds, and
+the output line still grows by about 0.03 dB a nanosecond at 8 ns. The model's CW power and the
+chain's are therefore read at the same instant, so that the drift is left out of the comparison.
 
 Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
 checked for the number of points and the first and last abscissa that its deck asked for. The
@@ -158,7 +160,7 @@ directions on a single-pole filter.
 
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
-| tt, fitted poles | 0.013 | -0.379 | -0.367 | `make model` |
+| tt, fitted poles | NOM_TONE | NOM_CW | NOM_POUT | `make model` |
 | tt, fitted poles at half their frequency | SLIP_TONE | SLIP_CW | SLIP_POUT | `make model-slip` |
 
 The tone deck's hold is the DACs' own, so the model's ideal hold is checked with it. The DAC's
@@ -174,31 +176,40 @@ The bench runs its decks one after another in one command. Measured here at tt o
 
 | Run | Before | Now | Source |
 |---|---|---|---|
-| nominal, whole bench | 4 min 51 s | 3 min 30 s | `make model` |
-| core deck, 16 codes | 41 s | 5 s | `make model` |
-| mismatch sample, whole | about 40 s | SAMPLE_TIME | `make model-convergence` |
+| nominal, whole bench | 4 min 51 s | NOMINAL_TIME | `make model` |
+| core deck, 16 codes | 41 s | 5 to 7 s | `make model` |
+| mismatch sample, whole | 40 to 60 s | SAMPLE_TIME | `make model-convergence` |
 
 The core's codes were the largest saving. Each code was a 20 ps transient after an operating
 point held by .ic, which re-read the netlist and stepped gmin every time. The new deck sets the
 latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
 the held latches every time and only delays gmin stepping.
 
-The steps of the mixer and tone decks were set from `make model-convergence`, which runs the bench
-at tt with two mismatch samples at the chosen steps, at half of each step (MODEL_STEP_SCALE=0.5)
-and at a reltol of 1e-5 (MODEL_RELTOL), and prints the largest difference of each row's figure
-over the nominal run and the samples. The chaincw deck keeps its 10 ps step and is not scaled. Each difference must stay below a tenth of its row's
-margin in the last sign-off (3.58 dB for irr, 6.4 dB short for lo_leakage, 4.0 points for evm and
-0.57 dB for pout_error).
+A mismatch sample still misses its 15 s of CPU. Most of it is the three short mixer cases, each a
+restart of the divider that needs 2.5 ns before the ratios hold (shorter windows moved the I/Q
+gain error by more than 0.1%). A case has about 650 time points at about 3.6 Newton iterations
+each, and about 250 of the deck's 310 MOS devices are the extracted core, which only supplies the
+quad current there. A stronger start-up kick did not shorten the settling, and a larger step only
+added rejected points. Running all of a sample's decks in one ngspice process would save the
+start-up of two processes, about 0.3 s each with the netlist, so it was not done.
+
+The steps and lengths were set from `make model-convergence`. It runs the bench at tt with four
+mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5, mixer and tone
+decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
+(MODEL_LENGTH_SCALE=2). It prints the largest difference of each row's figure, over the samples
+for irr and lo_leakage and over the nominal run for evm and pout_error, and the change of the
+3-sigma figure over the four samples. Each difference must stay below a tenth of its row's margin
+in the last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59
+against 27 dBc, unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43
+against -1 dB).
 
 CONVERGENCE_TABLE
 
-The sample cases were also shortened, from 4.5 ns read over five periods to 2.5 ns read over two.
-The ratios that a sample needs settle within that time, but the LO feedthrough is still moving
-slowly as the divider's bias node follows the LO, so no committed run yet compares the two lengths
-and the change stays open.
-
 ## What the model leaves out
 
+- The DACs' clock-to-output delay. It turns the tone's line by a fraction of a degree and leaves
+  its power alone.
+- Settling of the divider's bias beyond 8 ns (see Parameters).
 - AM-PM and compression beyond the measured driver curve.
 - The mixer's own nonlinearity. C_I and C_Q come from steps as large as the tone's peak and are
   used at every level.
