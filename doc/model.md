@@ -107,7 +107,7 @@ differential step in one path, and drives the divider, the mixer, the driver, th
 100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
 divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
 the last output periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of
-2.5 ns at a 3 ps step, read over two periods. They give the ratios that image rejection and LO
+4.5 ns at a 3 ps step, read over the last two periods. They give the ratios that image rejection and LO
 leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step,
 read over the last eight periods, because the output line at the load settles slowly with the
 tank. They give the driver curve, and the 140 uA case scales the short cases' conversions and
@@ -186,10 +186,11 @@ latches through sources and runs `op` with noopiter, because the direct Newton i
 the held latches every time and only delays gmin stepping.
 
 A mismatch sample still misses its 15 s of CPU. Most of it is the three short mixer cases, each a
-restart of the divider that needs 2.5 ns before the ratios hold (shorter windows moved the I/Q
-gain error by more than 0.1%). A case has about 650 time points at about 3.6 Newton iterations
-each, and about 250 of the deck's 310 MOS devices are the extracted core, which only supplies the
-quad current there. A stronger start-up kick did not shorten the settling, and a larger step only
+restart of the divider that needs 4.5 ns before the I/Q ratios hold: at 2.5 ns the gain error of
+the nominal run read 0.15% higher than at 5 ns (`make model-convergence` with the cases at 2.5 ns,
+commit a2977c6), which moved the 3-sigma image rejection of four samples by 4.9 dB. A case has
+about 1500 time points at about 3.5 Newton iterations each, and about 250 of the deck's 310 MOS
+devices are the extracted core, which only supplies the quad current there. A larger step only
 added rejected points. Running all of a sample's decks in one ngspice process would save the
 start-up of two processes, about 0.3 s each with the netlist, so it was not done.
 
