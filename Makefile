@@ -111,10 +111,10 @@ CONVERGENCE := build/model/convergence
 
 model-convergence: deps layout
 	rm -rf $(CONVERGENCE)
-	$(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/chosen
-	MODEL_STEP_SCALE=0.5 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/half_step
-	MODEL_RELTOL=1e-5 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/tight_reltol
-	MODEL_LENGTH_SCALE=2 $(SIM) model --corner tt --samples 4 --out $(CONVERGENCE)/double_length
+	$(SIM) model --corner tt --samples 4 -j 2 --out $(CONVERGENCE)/chosen
+	MODEL_STEP_SCALE=0.5 $(SIM) model --corner tt --samples 4 -j 2 --out $(CONVERGENCE)/half_step
+	MODEL_RELTOL=1e-5 $(SIM) model --corner tt --samples 4 -j 2 --out $(CONVERGENCE)/tight_reltol
+	MODEL_LENGTH_SCALE=2 $(SIM) model --corner tt --samples 4 -j 2 --out $(CONVERGENCE)/double_length
 	$(PYTHON) -m model.convergence $(CONVERGENCE)/chosen $(CONVERGENCE)/half_step $(CONVERGENCE)/tight_reltol \
 	  $(CONVERGENCE)/double_length
 

@@ -150,17 +150,19 @@ pout_error_db is the sum of the two terms. It rests on the model's own assumptio
 part has no memory across the 4 MHz offsets, so that a baseband error and a carrier error add in
 dB.
 
-The lead codes were chosen so that a slipped filter shows. The slowest fitted pole at tt is near
-10 MHz (16 ns), and over the last period of the run a filter whose poles sit at half their
-frequency loses 1.49 dB against the transistors, where the tone's steady state loses 1.52 dB. With
-no lead codes the period would include the start and show only 0.8 dB. Note that the opposite
-slip, poles at twice their frequency, gains the tone only about 0.5 dB at tt, because the filter
-costs only 0.65 dB at 4 MHz there, so no tone figure can move by more. The tests check both
-directions on a single-pole filter.
+The lead codes bring the compared period close to the tone's steady state, where a slipped filter
+shows in full. Two codes are 62 ns, about four time constants of the slowest fitted pole at tt
+(near 10 MHz). A period that starts from rest would carry the start as well, which both sides
+share. The tests (`make test`) hold a single 10 MHz pole against its own closed-form response:
+with the model's pole at half its frequency the tone error reads between -2.5 and -1 dB, and
+within 0.1 dB of what the slip does to the tone's steady state. Note that the opposite slip, a pole
+at twice its frequency, moves the tone only 0.3 to 0.7 dB there. At tt the fitted filter costs the
+tone only 0.65 dB at 4 MHz (filter_loss_w7_db), so no tone figure can move by 1 dB for a faster
+filter.
 
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
-| tt, fitted poles | NOM_TONE | NOM_CW | NOM_POUT | `make model` |
+| tt, fitted poles | 0.013 | -0.358 | -0.345 | `make model-convergence` (chosen) |
 | tt, fitted poles at half their frequency | SLIP_TONE | SLIP_CW | SLIP_POUT | `make model-slip` |
 
 The tone deck's hold is the DACs' own, so the model's ideal hold is checked with it. The DAC's
@@ -172,29 +174,35 @@ because the gain beyond the curve is unknown.
 
 ## Run time and convergence
 
-The bench runs its decks one after another in one command. Measured here at tt on 8 shared cores:
+The bench runs its decks one after another in one command. The times below are wall times at tt
+on 8 cores shared with other work, with the bench's five runs (nominal and four samples) at once,
+which is close to their CPU time:
 
-| Run | Before | Now | Source |
+| Run | Before (6fa2f15) | Now | Source |
 |---|---|---|---|
-| nominal, whole bench | 4 min 51 s | NOMINAL_TIME | `make model` |
-| core deck, 16 codes | 41 s | 5 to 7 s | `make model` |
-| mismatch sample, whole | 40 to 60 s | SAMPLE_TIME | `make model-convergence` |
+| nominal, whole bench | 4 min 51 s | 2 min 24 s | `make model` before, `make model-convergence` (chosen) now |
+| core deck, 16 codes | 41 s | 5 to 7 s | the same |
+| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
+
+The nominal run is now within its 3 minutes. Its long mixer cases went from four of 11 ns at 2 ps
+to two of 8 ns at 4 ps, with the three short cases giving the ratios, and the chaincw deck from
+16 ns to 8 ns.
 
 The core's codes were the largest saving. Each code was a 20 ps transient after an operating
 point held by .ic, which re-read the netlist and stepped gmin every time. The new deck sets the
 latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
 the held latches every time and only delays gmin stepping.
 
-A mismatch sample still misses its 15 s of CPU. Most of it is the three short mixer cases, each a
-restart of the divider that needs 4.5 ns before the I/Q ratios hold: at 2.5 ns the gain error of
-the nominal run read 0.15% higher than at 5 ns (`make model-convergence` with the cases at 2.5 ns,
-commit a2977c6), which moved the 3-sigma image rejection of four samples by 4.9 dB. A case has
-about 1500 time points at about 3.5 Newton iterations each, and about 250 of the deck's 310 MOS
-devices are the extracted core, which only supplies the quad current there. A larger step only
-added rejected points. Running all of a sample's decks in one ngspice process would save the
-start-up of two processes, about 0.3 s each with the netlist, so it was not done.
+A mismatch sample still misses its 15 s of CPU by far. Its three short mixer cases take 43 s of
+its 50 s, and each is a restart of the divider that needs 4.5 ns before the I/Q ratios hold. At
+2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make model-convergence`
+at commit a1ea627), which moved the 3-sigma image rejection of four samples by 4.9 dB. About 250
+of the 310 MOS devices in the mixer deck are the extracted core, which only supplies the quad
+current there. A larger step only added rejected points. ngspice starts with the netlist in a
+fraction of a second, so running all of a sample's decks in one process would save little, and
+it was not done.
 
-The steps and lengths were set from `make model-convergence`. It runs the bench at tt with four
+The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench at tt with four
 mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5, mixer and tone
 decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
 (MODEL_LENGTH_SCALE=2). It prints the largest difference of each row's figure, over the samples
@@ -204,7 +212,23 @@ in the last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_lea
 against 27 dBc, unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43
 against -1 dB).
 
-CONVERGENCE_TABLE
+| Setting against the chosen one | irr, largest in a sample | irr, 3 sigma | lo_leakage, largest in a sample | lo_leakage, 3 sigma | evm | pout_error |
+|---|---|---|---|---|---|---|
+| half the step | 0.14 dB | 0.15 dB | 0.14 dB | 0.14 dB | 0.0001 | 0.002 dB |
+| reltol 1e-5 | 0.20 dB | 0.19 dB | 0.22 dB | 0.23 dB | 0.0000 | 0.004 dB |
+| twice the length | 2.24 dB | 1.79 dB | 1.05 dB | 1.13 dB | 0.001 | 0.056 dB |
+| a tenth of the margin | 0.36 dB | 0.36 dB | 0.64 dB | 0.64 dB | 0.40 | 0.057 dB |
+
+The steps pass. The I/Q gain and phase errors of the samples move by at most 0.006% and 0.004
+degrees with them, against the 0.33% and 0.33 degrees that the image budget allows for one sigma.
+
+The length does not. With the short cases at 9 ns in place of 4.5 ns, the mixer's own gain error
+moves by +0.05% to +0.11% in every sample and in the nominal run, and its phase error by -0.03 to
+-0.04 degrees. This is a slow settling that is common to all samples and not a mismatch effect,
+but it moves the 3-sigma image rejection of the four samples by 1.8 dB and the LO leakage by 1.1
+dB, and the pout_error figure by 0.056 dB, just inside its tenth. The 4.5 ns cases were the
+length before this change as well, so the earlier sign-off figures carry the same error. Finding
+the slow node and a length that settles it is still open.
 
 ## What the model leaves out
 

@@ -89,3 +89,12 @@ The reader refused a file that ended in the middle of a line, but a file cut aft
 was read, and the filter fit then extrapolated from the points that were left. Every file is now
 checked for the point count and span that its deck asked for (tests/cases/ac_cut_at_line_end.txt
 holds 11 of 17 points and must fail).
+
+## Short mixer cases that had not settled
+
+To cut a mismatch sample's time, the three short mixer cases were first run for 2.5 ns at a 5 ps
+step and read over two periods (commit a1ea627). `make model-convergence` failed that setting on
+image rejection. Half the step moved the 3-sigma figure of four samples at tt by 0.63 dB and a
+reltol of 1e-5 by 0.49 dB, against a tenth of the row's margin of 0.36 dB. Twice the length moved
+it by 4.9 dB, because the nominal run's I/Q gain error still read 0.15% high at 2.5 ns. The cases
+are back at 4.5 ns and 3 ps, read over the last two periods.
