@@ -163,7 +163,12 @@ filter.
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
 | tt, fitted poles | 0.013 | -0.358 | -0.345 | `make model-convergence` (chosen) |
-| tt, fitted poles at half their frequency | SLIP_TONE | SLIP_CW | SLIP_POUT | `make model-slip` |
+| tt, fitted poles at half their frequency | -1.457 | -0.358 | -1.816 | `make model-slip` |
+
+With the slipped poles the row fails, as it must, and the model's EVM reads 6.81% against 5.71%.
+The other corners read tone_error_db between 0.002 and 0.030 dB and pout_error_db between -0.42
+and +0.13 dB (`signoff sim signoff/elmtx.toml model --corner ss_hot,ss_hot_bcs,ss_cold,ff_cold
+--samples 0`).
 
 The tone deck's hold is the DACs' own, so the model's ideal hold is checked with it. The DAC's
 clock-to-output delay is not modelled, and shows as a phase of the wanted line only, which the
@@ -180,11 +185,12 @@ which is close to their CPU time:
 
 | Run | Before (6fa2f15) | Now | Source |
 |---|---|---|---|
-| nominal, whole bench | 4 min 51 s | 2 min 24 s | `make model` before, `make model-convergence` (chosen) now |
-| core deck, 16 codes | 41 s | 5 to 7 s | the same |
+| nominal, whole bench, tt | 4 min 51 s | 2 min 16 s to 2 min 24 s | `make model` before, `make model-slip` and `make model-convergence` (chosen) now |
+| nominal, whole bench, other corners | not measured | 2 min 28 s to 2 min 57 s | the corner run above |
+| core deck, 16 codes | 41 s | 5 to 7 s | the runs of the first row |
 | mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
 
-The nominal run is now within its 3 minutes. Its long mixer cases went from four of 11 ns at 2 ps
+The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases went from four of 11 ns at 2 ps
 to two of 8 ns at 4 ps, with the three short cases giving the ratios, and the chaincw deck from
 16 ns to 8 ns.
 

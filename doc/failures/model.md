@@ -98,3 +98,12 @@ image rejection. Half the step moved the 3-sigma figure of four samples at tt by
 reltol of 1e-5 by 0.49 dB, against a tenth of the row's margin of 0.36 dB. Twice the length moved
 it by 4.9 dB, because the nominal run's I/Q gain error still read 0.15% high at 2.5 ns. The cases
 are back at 4.5 ns and 3 ps, read over the last two periods.
+
+## Mixer cases still settling at 4.5 ns
+
+The same target then ran the short cases at 4.5 ns against 9 ns. The mixer's own I/Q gain error
+moved by +0.05% to +0.11% in every run, the nominal one included, so the cause is a slow settling
+of the divider, mixer and driver together and not a mismatch. It moved the 3-sigma image
+rejection of four samples by 1.8 dB. The 4.5 ns length is the one the bench had before, and it
+stays until the slow node is found. The figures are in the model's notes under "Run time and
+convergence".
