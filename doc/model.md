@@ -208,6 +208,12 @@ current there. A larger step only added rejected points. ngspice starts with the
 fraction of a second, so running all of a sample's decks in one process would save little, and
 it was not done.
 
+The planted Q-side divider slip (tests/faults/div2_q_route_load.patch) still applies and is still
+caught on irr: with it, every sample at ss_hot reads 12.6 to 13.0 dBc and the 3-sigma figure of
+four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --samples 4` with the
+patch applied). Because the sample time barely moved, the fault phase still reruns 80 samples of
+about 50 s.
+
 The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench at tt with four
 mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5, mixer and tone
 decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
