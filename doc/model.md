@@ -99,16 +99,17 @@ The core deck holds the DAC clock low, so each DAC slave latch holds, and pins t
 nodes with sources behind 100 ohm to the state of each code pair. Each pair is then a plain
 operating point (`op`), and the sources are moved with `alter` without re-reading the netlist.
 Once a latch agrees with its source, the source carries no current, so the pinning does not load
-the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
-each path's least-squares line through its three codes.
+the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sample takes the pairs
+(1, 14), (7, 8) and (14, 1), and the model uses each path's least-squares line through its three
+codes.
 
 The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a
 differential step in one path, and drives the divider, the mixer, the driver, the balun and the
 100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
 divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
 the last output periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of
-4.5 ns at a 3 ps step, read over the last two periods. They give the ratios that image rejection and LO
-leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step,
+4.5 ns at a 3 ps step, read over the last two periods. They give the ratios that image rejection
+and LO leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step,
 read over the last eight periods, because the output line at the load settles slowly with the
 tank. They give the driver curve, and the 140 uA case scales the short cases' conversions and
 feedthrough to its own level, with their ratios kept. A mismatch sample leaves the driver's gain
@@ -118,8 +119,9 @@ state (its output phase more than 45 degrees from the first case's) fails the ru
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
 held at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the
 load over the same eight periods at the end of 8 ns. Note that no run of the model is settled in
-full. The divider's bias node (3.7 pF on its diode) follows the LO over several nanoseconds, and
-the output line still grows by about 0.03 dB a nanosecond at 8 ns. The model's CW power and the
+full. Something in the LO path settles over several nanoseconds (most likely the divider's bias
+node, with 3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.13 dB
+from 8 to 16 ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power and the
 chain's are therefore read at the same instant, so that the drift is left out of the comparison.
 
 Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
