@@ -103,26 +103,27 @@ the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sampl
 (1, 14), (7, 8) and (14, 1), and the model uses each path's least-squares line through its three
 codes.
 
-The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a
-differential step in one path, and drives the divider, the mixer, the driver, the balun and the
-100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
-divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
-the last output periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of
-4.5 ns at a 3 ps step, read over the last two periods. They give the ratios that image rejection
-and LO leakage need. The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step,
-read over the last eight periods, because the output line at the load settles slowly with the
-tank. They give the driver curve, and the 140 uA case scales the short cases' conversions and
-feedthrough to its own level, with their ratios kept. A mismatch sample leaves the driver's gain
-flat, and runs the filter deck at the top width only. A case whose divider started in the other
-state (its output phase more than 45 degrees from the first case's) fails the run.
+The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a differential
+step in one path, and drives the divider, the mixer, the driver, the balun and the 100 ohm load. The
+step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the divider (with the 2
+uA kick of the other benches) and reads the lines and the quad currents over the last output
+periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 4.5 ns at a 3 ps
+step, read over the last two periods. They give the ratios that image rejection and LO leakage need.
+The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step, read over the last
+eight periods, because the output line at the load settles slowly with the tank. They give the
+driver curve, and the 140 uA case scales the short cases' conversions and feedthrough to its own
+level, with their ratios kept. A mismatch sample leaves the driver's gain flat, and runs the filter
+deck at the top width only. A case whose divider started in the other state (its output phase more
+than 45 degrees from the first case's) fails the run.
 
-The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
-held at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the
-load over the same eight periods at the end of 8 ns. Note that no run of the model is settled in
-full. Something in the LO path settles over several nanoseconds (most likely the divider's bias
-node, with 3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.13 dB
-from 8 to 16 ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power and the
-chain's are therefore read at the same instant, so that the drift is left out of the comparison.
+The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes held
+at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the load over
+the same eight periods at the end of 8 ns. Note that no run of the model is settled in full.
+Something in the LO path settles over several nanoseconds (most likely the divider's bias node, with
+3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.18 dB from 8 to 16
+ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power
+and the chain's are therefore read at the same instant, so that the drift is left out of the
+comparison.
 
 Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
 checked for the number of points and the first and last abscissa that its deck asked for. The
@@ -192,9 +193,9 @@ which is close to their CPU time:
 | core deck, 16 codes | 41 s | 5 to 7 s | the runs of the first row |
 | mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
 
-The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases went from four of 11 ns at 2 ps
-to two of 8 ns at 4 ps, with the three short cases giving the ratios, and the chaincw deck from
-16 ns to 8 ns.
+The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases
+went from four of 11 ns at 2 ps to two of 8 ns at 4 ps, with the three short cases giving the
+ratios, and the chaincw deck from 16 ns to 8 ns.
 
 The core's codes were the largest saving. Each code was a 20 ps transient after an operating
 point held by .ic, which re-read the netlist and stepped gmin every time. The new deck sets the
@@ -216,15 +217,14 @@ four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --s
 patch applied). Because the sample time barely moved, the fault phase still reruns 80 samples of
 about 50 s.
 
-The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench at tt with four
-mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5, mixer and tone
-decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
-(MODEL_LENGTH_SCALE=2). It prints the largest difference of each row's figure, over the samples
-for irr and lo_leakage and over the nominal run for evm and pout_error, and the change of the
-3-sigma figure over the four samples. Each difference must stay below a tenth of its row's margin
-in the last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59
-against 27 dBc, unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43
-against -1 dB).
+The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench
+at tt with four mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5,
+mixer and tone decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
+(MODEL_LENGTH_SCALE=2). It prints the largest difference of each row's figure, over the samples for
+irr and lo_leakage and over the nominal run for evm and pout_error, and the change of the 3-sigma
+figure over the four samples. Each difference must stay below a tenth of its row's margin in the
+last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59 against 27 dBc,
+unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43 against -1 dB).
 
 | Setting against the chosen one | irr, largest in a sample | irr, 3 sigma | lo_leakage, largest in a sample | lo_leakage, 3 sigma | evm | pout_error |
 |---|---|---|---|---|---|---|
