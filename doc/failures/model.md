@@ -73,3 +73,37 @@ The mixmc bench called its 70 uA step the code table's tone peak. A code moves 2
 differential DAC current, so the peak of 6.96 codes is 139 uA, and 70 uA is half of it. The
 model's mixer deck steps 140 uA, and the comments in bench/mixmc.spice and doc/mismatch_runs.md
 now say so. The mixmc figures themselves were not rerun.
+
+## Agreement that never saw the filter
+
+model_agreement compared the model's CW power at static codes (14, 7) with a 16 ns CW run of the
+whole chain. Both sides were at nearly the same operating point, and neither passed through the
+filter, the hold or the code table, so a filter fitted with its poles at half their frequency
+moved the model's tone by more than 1.5 dB and left the figure where it was. The figure now adds
+the tone's error from a clocked baseband run (the tone deck) to the CW error, as described in the
+model's notes under "Agreement with the transistors".
+
+## A file cut at a line end
+
+The reader refused a file that ended in the middle of a line, but a file cut after a whole line
+was read, and the filter fit then extrapolated from the points that were left. Every file is now
+checked for the point count and span that its deck asked for (tests/cases/ac_cut_at_line_end.txt
+holds 11 of 17 points and must fail).
+
+## Short mixer cases that had not settled
+
+To cut a mismatch sample's time, the three short mixer cases were first run for 2.5 ns at a 5 ps
+step and read over two periods (commit a1ea627). `make model-convergence` failed that setting on
+image rejection. Half the step moved the 3-sigma figure of four samples at tt by 0.63 dB and a
+reltol of 1e-5 by 0.49 dB, against a tenth of the row's margin of 0.36 dB. Twice the length moved
+it by 4.9 dB, because the nominal run's I/Q gain error still read 0.15% high at 2.5 ns. The cases
+are back at 4.5 ns and 3 ps, read over the last two periods.
+
+## Mixer cases still settling at 4.5 ns
+
+The same target then ran the short cases at 4.5 ns against 9 ns. The mixer's own I/Q gain error
+moved by +0.05% to +0.11% in every run, the nominal one included, so the cause is a slow settling
+of the divider, mixer and driver together and not a mismatch. It moved the 3-sigma image
+rejection of four samples by 1.8 dB. The 4.5 ns length is the one the bench had before, and it
+stays until the slow node is found. The figures are in the model's notes under "Run time and
+convergence".
