@@ -5,8 +5,8 @@ that corner. It follows the signal as the transistors carry it: 4-bit codes at 3
 mirror's DC transfer, each path's filter, the mixer's conversion into the 2.4 GHz line at the
 driver input, and the driver with its balun into 100 ohm. It gives the figures that the chain
 bench cannot reach in CI time (image rejection per mismatch sample, LO leakage, O-QPSK EVM) and
-the CW output power that is compared with the transistors. The code is in model/, and its tests
-run with `make test`.
+the tone's output power that is compared with the transistors. The code is in model/, and its
+tests run with `make test`.
 
 ## Equations
 
@@ -46,7 +46,9 @@ held codes.
 | lo_leakage_dbc | wanted line over the line at the carrier |
 | cim3_dbc | wanted line over the counter-IM3 line at -12 MHz |
 | tone_ua | the tone's line in iI + j iQ at +4 MHz, the per-path peak of the filtered tone |
-| CW output power | the carrier line for two static codes |
+| cw_model_dbm, cw_chain_dbm | the carrier line for the static codes (14, 7), from the model and from the whole chain |
+| tone_model_dbm, tone_transistor_dbm | wanted line over the last period of the clocked tone sequence, from the model's baseband and from the measured quad currents |
+| pout_error_db | tone_error_db + cw_error_db, defined under "Agreement with the transistors" |
 | evm_pct | O-QPSK EVM, simulated error and noise estimate added in rms |
 
 The image rejection is the textbook one, (1 + g^2 + 2 g cos p) / (1 + g^2 - 2 g cos p), where
@@ -90,34 +92,163 @@ bbcore is its extracted layout there.
 | code_current_i, code_current_q | A, 16 each | core | DC current into each path's quads at each code, two DACs, bias and bbcore at the top setting with the mixer as load, offset and DAC unit mismatch included |
 | filter_frequency, filter_i, filter_q | Hz, any scale | filter | small-signal quad current over DAC current of each path at mirror widths 0, 1, 3 and 7, 10 kHz to 100 MHz; the model uses width 7 |
 | conversion_i, conversion_q, feedthrough | V/A, V | mixer | the 2.4 GHz line at the driver input in each case is conversion_i times the I quad current, plus conversion_q times the Q quad current, plus the feedthrough, solved over the case without a step and the tone-sized steps in I and in Q |
-| driver_input_v, driver_gain | V, complex | mixer (nominal) | the lines at the driver input and at the 100 ohm load for the steps in I, output over input |
+| driver_input_v, driver_gain | V, complex | mixer, long cases (nominal) | the lines at the driver input and at the 100 ohm load for the steps in I, output over input |
 | noise_i, noise_q | A/sqrt(Hz) | filter | .noise of each path's quad current, rms over 100 kHz to 3 MHz |
 
-The core deck holds the DAC clock low and sets each DAC slave latch for the operating point of
-each code pair, so the filters have settled by definition. The nominal run takes all sixteen codes
-on both paths. A mismatch sample takes the pairs (1, 14), (7, 8) and (14, 1), and the model uses
-each path's least-squares line through its three codes.
+The core deck holds the DAC clock low, so each DAC slave latch holds, and pins the slave latch
+nodes with sources behind 100 ohm to the state of each code pair. Each pair is then a plain
+operating point (`op`), and the sources are moved with `alter` without re-reading the netlist.
+Once a latch agrees with its source, the source carries no current, so the pinning does not load
+the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sample takes the pairs
+(1, 14), (7, 8) and (14, 1), and the model uses each path's least-squares line through its three
+codes.
 
-The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a
-differential step in one path, and drives the divider, the mixer, the driver, the balun and the
-100 ohm load. The step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the
-divider (with the 2 uA kick of the other benches) and reads the lines and the quad currents over
-the last output periods. The nominal run has four cases (no step, 140 and 168 uA in I, 140 uA in
-Q) of 11 ns at a 2 ps step, read over eight periods. A mismatch sample has three (no step, 140 uA
-in I, 140 uA in Q) of 4.5 ns at a 3 ps step, read over five periods, because it needs only the
-ratios (image and LO leakage), and its driver gain is left flat. A case whose divider started in
-the other state (its output phase more than 45 degrees from the first case's) fails the run.
+The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a differential
+step in one path, and drives the divider, the mixer, the driver, the balun and the 100 ohm load. The
+step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the divider (with the 2
+uA kick of the other benches) and reads the lines and the quad currents over the last output
+periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 4.5 ns at a 3 ps
+step, read over the last two periods. They give the ratios that image rejection and LO leakage need.
+The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step, read over the last
+eight periods, because the output line at the load settles slowly with the tank. They give the
+driver curve, and the 140 uA case scales the short cases' conversions and feedthrough to its own
+level, with their ratios kept. A mismatch sample leaves the driver's gain flat, and runs the filter
+deck at the top width only. A case whose divider started in the other state (its output phase more
+than 45 degrees from the first case's) fails the run.
 
-The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes
-held at I = 14 and Q = 7, after the same latch set-up, and reads the carrier line at the load over
-the last twenty output periods of 16 ns. pout_error_db is the model's CW output power for those
-codes less that of the chain.
+The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes held
+at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the load over
+the same eight periods at the end of 8 ns. Note that no run of the model is settled in full.
+Something in the LO path settles over several nanoseconds (most likely the divider's bias node, with
+3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.18 dB from 8 to 16
+ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power
+and the chain's are therefore read at the same instant, so that the drift is left out of the
+comparison.
+
+Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
+checked for the number of points and the first and last abscissa that its deck asked for. The
+sweeps are defined once in model/runs.py and written into the decks from there. A file that is
+cut off, even at a line end, or that was written by another run fails the bench.
+
+## Agreement with the transistors
+
+The row model_agreement holds the model's tone power against the transistors. A whole-chain run
+of a tone period costs about 4 s of CPU a nanosecond, so the comparison is split at the quads,
+where the model itself is split:
+
+- The tone deck clocks both DACs at 32 MS/s through the code table (bench/codetable.csv) into
+  bbcore, with the mixer quads at rest as load, as in the core and filter decks. The run starts
+  from the operating point of the table's last code and clocks two lead codes and one whole
+  period of the table, 11 codes or 344 ns. It writes both quad currents on the model's grid of
+  32 points a code (0.98 ns), with a largest step of 1 ns.
+- The model computes the envelope of the same 11 codes from the DC state of the first one, with
+  its code currents, the 32 MS/s hold and its fitted filters.
+- Both baseband envelopes go through the model's conversion and driver, and tone_error_db is the
+  difference of the wanted line over the last period. The RF part is the same on both sides, so
+  this term holds only the codes, the hold and the filter fit.
+- cw_error_db is cw_model_dbm less cw_chain_dbm. It holds the conversion, the driver curve and
+  the top-level wiring against an independent whole-chain run at static codes.
+
+pout_error_db is the sum of the two terms. It rests on the model's own assumption that the RF
+part has no memory across the 4 MHz offsets, so that a baseband error and a carrier error add in
+dB.
+
+The lead codes bring the compared period close to the tone's steady state, where a slipped filter
+shows in full. Two codes are 62 ns, about four time constants of the slowest fitted pole at tt
+(near 10 MHz). A period that starts from rest would carry the start as well, which both sides
+share. The tests (`make test`) hold a single 10 MHz pole against its own closed-form response:
+with the model's pole at half its frequency the tone error reads between -2.5 and -1 dB, and
+within 0.1 dB of what the slip does to the tone's steady state. Note that the opposite slip, a pole
+at twice its frequency, moves the tone only 0.3 to 0.7 dB there. At tt the fitted filter costs the
+tone only 0.65 dB at 4 MHz (filter_loss_w7_db), so no tone figure can move by 1 dB for a faster
+filter.
+
+| Run | tone_error_db | cw_error_db | pout_error_db | Source |
+|---|---|---|---|---|
+| tt, fitted poles | 0.013 | -0.358 | -0.345 | `make model-convergence` (chosen) |
+| tt, fitted poles at half their frequency | -1.457 | -0.358 | -1.816 | `make model-slip` |
+
+With the slipped poles the row fails, as it must, and the model's EVM reads 6.81% against 5.71%.
+The other corners read tone_error_db between 0.002 and 0.030 dB and pout_error_db between -0.42
+and +0.13 dB (`signoff sim signoff/elmtx.toml model --corner ss_hot,ss_hot_bcs,ss_cold,ff_cold
+--samples 0`).
+
+The tone deck's hold is the DACs' own, so the model's ideal hold is checked with it. The DAC's
+clock-to-output delay is not modelled, and shows as a phase of the wanted line only, which the
+power comparison does not see.
 
 The model rejects a driver input that goes more than 10% beyond the highest measured amplitude,
 because the gain beyond the curve is unknown.
 
+## Run time and convergence
+
+The bench runs its decks one after another in one command. The times below are wall times at tt
+on 8 cores shared with other work, with the bench's five runs (nominal and four samples) at once,
+which is close to their CPU time:
+
+| Run | Before (6fa2f15) | Now | Source |
+|---|---|---|---|
+| nominal, whole bench, tt | 4 min 51 s | 2 min 16 s to 2 min 24 s | `make model` before, `make model-slip` and `make model-convergence` (chosen) now |
+| nominal, whole bench, other corners | not measured | 2 min 28 s to 2 min 57 s | the corner run above |
+| core deck, 16 codes | 41 s | 5 to 7 s | the runs of the first row |
+| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
+
+The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases
+went from four of 11 ns at 2 ps to two of 8 ns at 4 ps, with the three short cases giving the
+ratios, and the chaincw deck from 16 ns to 8 ns.
+
+The core's codes were the largest saving. Each code was a 20 ps transient after an operating
+point held by .ic, which re-read the netlist and stepped gmin every time. The new deck sets the
+latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
+the held latches every time and only delays gmin stepping.
+
+A mismatch sample still misses its 15 s of CPU by far. Its three short mixer cases take 43 s of
+its 50 s, and each is a restart of the divider that needs 4.5 ns before the I/Q ratios hold. At
+2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make model-convergence`
+at commit a1ea627), which moved the 3-sigma image rejection of four samples by 4.9 dB. About 250
+of the 310 MOS devices in the mixer deck are the extracted core, which only supplies the quad
+current there. A larger step only added rejected points. ngspice starts with the netlist in a
+fraction of a second, so running all of a sample's decks in one process would save little, and
+it was not done.
+
+The planted Q-side divider slip (tests/faults/div2_q_route_load.patch) still applies and is still
+caught on irr: with it, every sample at ss_hot reads 12.6 to 13.0 dBc and the 3-sigma figure of
+four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --samples 4` with the
+patch applied). Because the sample time barely moved, the fault phase still reruns 80 samples of
+about 50 s.
+
+The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench
+at tt with four mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5,
+mixer and tone decks), at a reltol of 1e-5 (MODEL_RELTOL) and at twice each mixer and chaincw length
+(MODEL_LENGTH_SCALE=2). It prints the largest difference of each row's figure, over the samples for
+irr and lo_leakage and over the nominal run for evm and pout_error, and the change of the 3-sigma
+figure over the four samples. Each difference must stay below a tenth of its row's margin in the
+last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59 against 27 dBc,
+unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43 against -1 dB).
+
+| Setting against the chosen one | irr, largest in a sample | irr, 3 sigma | lo_leakage, largest in a sample | lo_leakage, 3 sigma | evm | pout_error |
+|---|---|---|---|---|---|---|
+| half the step | 0.14 dB | 0.15 dB | 0.14 dB | 0.14 dB | 0.0001 | 0.002 dB |
+| reltol 1e-5 | 0.20 dB | 0.19 dB | 0.22 dB | 0.23 dB | 0.0000 | 0.004 dB |
+| twice the length | 2.24 dB | 1.79 dB | 1.05 dB | 1.13 dB | 0.001 | 0.056 dB |
+| a tenth of the margin | 0.36 dB | 0.36 dB | 0.64 dB | 0.64 dB | 0.40 | 0.057 dB |
+
+The steps pass. The I/Q gain and phase errors of the samples move by at most 0.006% and 0.004
+degrees with them, against the 0.33% and 0.33 degrees that the image budget allows for one sigma.
+
+The length does not. With the short cases at 9 ns in place of 4.5 ns, the mixer's own gain error
+moves by +0.05% to +0.11% in every sample and in the nominal run, and its phase error by -0.03 to
+-0.04 degrees. This is a slow settling that is common to all samples and not a mismatch effect,
+but it moves the 3-sigma image rejection of the four samples by 1.8 dB and the LO leakage by 1.1
+dB, and the pout_error figure by 0.056 dB, just inside its tenth. The 4.5 ns cases were the
+length before this change as well, so the earlier sign-off figures carry the same error. Finding
+the slow node and a length that settles it is still open.
+
 ## What the model leaves out
 
+- The DACs' clock-to-output delay. It turns the tone's line by a fraction of a degree and leaves
+  its power alone.
+- Settling of the divider's bias beyond 8 ns (see Parameters).
 - AM-PM and compression beyond the measured driver curve.
 - The mixer's own nonlinearity. C_I and C_Q come from steps as large as the tone's peak and are
   used at every level.
