@@ -83,8 +83,8 @@ The figures at tt against the decks of 51f3d17:
 | min_step_db | 1.912 | 1.882 |
 | step_error_db | 0.175 | 0.181 |
 
-The chain's image, LO and counter-IM3 lines moved with the start of the DAC flip-flops, not with the
-step control (CI time failures). Every gain step at tt stays within 0.03 dB of its earlier value.
+The chain's image, LO and counter-IM3 lines moved with the start of the DAC flip-flops (CI time
+failures). The convergence runs below show that the step control moves them far less. Every gain step at tt stays within 0.03 dB of its earlier value.
 The largest change is the top step (step9), which the shorter window lowers because the top
 setting's level is still rising.
 
@@ -114,12 +114,12 @@ The other chain figures move by at most 0.042 mW (pdc_mw) and 1.4 mV (the headro
 line, 62 dBc below the wanted line, moves by 0.42 dB at half the step. Each gain level (gainN_dbv)
 rises by 0.010 to 0.044 dB at half the step, nearly alike at every setting, which is the
 interpolation loss of the 20 ps step. The half-step runs took 11.7 min (chain) and 3.0 min (gain),
-the tight-reltol runs 14.7 min and 4.2 min, with a quarter of their points rejected.
+the tight-reltol runs 14.7 min and 4.2 min, with about 30% of their points rejected.
 
-The setting rests on no detail of the divider, mixer or bias sizes or of the model, all of which can
-still change. What the step leaves is the integration and interpolation error at the 2.4 GHz carrier
-and the 4.8 GHz LO, and both references lie within a third of every tolerance. A change that sharpens the
-LO edges or raises the tank's Q should still be followed by `make convergence`.
+The setting rests on no detail of the divider, mixer or bias sizes or of the model, all of which
+can still change. What the step leaves is the integration and interpolation error at the 2.4 GHz
+carrier and the 4.8 GHz LO, and both references lie within a third of every tolerance. A change that
+sharpens the LO edges or raises the tank's Q should still be followed by `make convergence`.
 
 ## Time-outs
 
