@@ -84,9 +84,9 @@ The figures at tt against the decks of 51f3d17:
 | step_error_db | 0.175 | 0.181 |
 
 The chain's image, LO and counter-IM3 lines moved with the start of the DAC flip-flops (CI time
-failures). The convergence runs below show that the step control moves them far less. Every gain step at tt stays within 0.03 dB of its earlier value.
-The largest change is the top step (step9), which the shorter window lowers because the top
-setting's level is still rising.
+failures). The convergence runs below show that the step control moves them far less. Every gain
+step at tt stays within 0.03 dB of its earlier value. The largest change is the top step (step9),
+which the shorter window lowers because the top setting's level is still rising.
 
 ## Convergence
 

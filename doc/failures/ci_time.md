@@ -32,9 +32,9 @@ of settling.
 
 ## Shorter settling of the gain bench
 
-The top setting's output level still creeps up after 10 ns, faster than at any other setting, so a shorter settling lowers the top step (step9, the smallest step) and the span. We
-keep the 10 ns of settling and shorten the window instead, from 24 to 12 carrier periods, which
-moves the steps much less.
+The top setting's output level still creeps up after 10 ns, faster than at any other setting, so a
+shorter settling lowers the top step (step9) and the span. We keep the 10 ns of settling and shorten
+the window instead, from 24 to 12 carrier periods, which moves the steps much less.
 
 ## Longer step of the gain bench
 
