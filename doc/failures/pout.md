@@ -74,7 +74,8 @@ the recovery shows no ringing (`signoff sim signoff/elmtx.toml biaskick --corner
 
 Chain figures (`signoff sim signoff/elmtx.toml chain --corner CORNER`, extracted core). Before
 the change the chain read -2.92 dBm, 48.4 dBc of counter-IM3 and 44.8 dBc of sideband suppression
-at ss_hot_bcs (Design review, E1), and -2.37 dBm at ss_hot in the last sign-off run.
+at ss_hot_bcs (Design review, E1). The last sign-off run read -2.37 dBm at ss_hot, and -0.81 dBm
+and 22.65 mW at tt.
 
 | Corner | Attempt | Output | Counter-IM3 | Sideband | Supply power | Pair margin at trough | Cascode margin at trough |
 |---|---|---|---|---|---|---|---|
@@ -82,6 +83,7 @@ at ss_hot_bcs (Design review, E1), and -2.37 dBm at ss_hot in the last sign-off 
 | ss_hot_bcs | 2 | -2.04 dBm | 50.7 dBc | 45.5 dBc | 21.85 mW | -0.023 V | -0.110 V |
 | ss_hot | 1 | -2.31 dBm | 54.1 dBc | 45.5 dBc | 20.12 mW | 0.000 V | -0.099 V |
 | ss_hot | 2 | -2.32 dBm | 54.1 dBc | 45.5 dBc | 20.10 mW | 0.001 V | -0.099 V |
+| tt | 2 | -0.82 dBm | 51.6 dBc | 48.9 dBc | 22.82 mW | 0.030 V | -0.167 V |
 
 poutcw at every corner, before (design/bias.spice of commit 6fa2f15) and with attempt 2
 (`signoff sim signoff/elmtx.toml poutcw --corner CORNER`):
@@ -104,11 +106,12 @@ before at ss_hot_bcs are those of the crossing run (Crossings, Results):
 | ss_hot_bcs, before | 27.74 dB | 1.94 dB | 0.56 dB |
 | ss_hot_bcs, now | 27.81 dB | 2.11 dB | 0.48 dB |
 | ss_hot, now | 26.84 dB | 1.82 dB | 0.44 dB |
+| tt, now | 27.75 dB | 1.90 dB | 0.17 dB |
 
 ## Open
 
-- The chain and gain benches were run at ss_hot_bcs and ss_hot only. tt, ss_cold and ff_cold rest
-  on poutcw, where the output moved by at most 0.1 dB.
+- The chain and gain benches were run at ss_hot_bcs, ss_hot and tt only. ss_cold and ff_cold rest
+  on poutcw, where the output moved by 0.10 dB and -0.03 dB.
 - divphase, divstart, mixmc and the model's mixer deck feed IBDIV from a fixed 53 uA source, so
   they do not see the 64 uA that the divider now draws at ss_hot_bcs. The chain's sideband
   suppression at ss_hot_bcs (45.5 dBc) includes the divider at that current without mismatch.
