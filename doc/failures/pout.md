@@ -42,9 +42,9 @@ Both currents now come from one loop in the bias block. XMS, equal to the refere
 carries 50 uA copied from IREF, and the loop (XME and the XPF and XPT mirror) drives TRACK until
 the drain current of XMS matches, so TRACK sits at the reference VGS and the replica XRT carries
 VGS / R. XPD copies that current into IBDIV. IBDRV is half a copy of it (XPR) and half a fixed copy
-of IREF (XPRF). The reference VGS at 50 uA moves by less than 2 mV from -40 to 85 C and is about 9%
-higher on slow transistors and 9% lower on fast ones, so the extra current lands at the slow
-corners, where the output power is lowest. The output ratios hold the currents within 5% of the
+of IREF (XPRF). The reference VGS at 50 uA is nearly flat with temperature (IBDIV differs by 2%
+between ss_hot and ss_cold, where R is the same) and higher on slow transistors than on fast ones,
+so the extra current lands at the slow corners, where the output power is lowest. The output ratios hold the currents within 5% of the
 old ones at every corner but ss_hot_bcs. biasop reads both currents into the divider and the driver at
 their operating point (`signoff sim signoff/elmtx.toml biasop --corner CORNER`, before with
 design/bias.spice of commit 6fa2f15):
@@ -57,9 +57,9 @@ design/bias.spice of commit 6fa2f15):
 | ss_cold | 51.4 uA | 53.6 uA | 51.3 uA | 52.1 uA |
 | ff_cold | 56.1 uA | 55.5 uA | 56.0 uA | 55.7 uA |
 
-The first cut of the loop used 3 um PMOS copies and a plain 0.6 pF Miller capacitor, and it
-oscillated at about 33 MHz, because the gates of the long PMOS devices put a pole near 40 MHz on
-FEED. The copies are now 1 um long, and the Miller capacitor is 2 pF with a 5.3 kOhm series
+The first cut of the loop, never committed, used 3 um PMOS copies and a plain 0.6 pF Miller
+capacitor, and it oscillated after a kick like biaskick's, because the gates of the long PMOS
+devices put a low pole on FEED, inside the loop. The copies are now 1 um long, and the Miller capacitor is 2 pF with a 5.3 kOhm series
 resistor. biaskick injects 5 uA for 5 ns into TRACK and prints the largest deviation of IBDIV
 40 to 130 ns after the kick as a share of its peak. It reads 0.7% (ff_cold) to 3.5% (ss_hot), and
 the recovery shows no ringing (`signoff sim signoff/elmtx.toml biaskick --corner CORNER`).
