@@ -3,9 +3,13 @@ divstart: LO divider start-up from its operating point
 .param flo=4.8e9
 
 * SUPPLY AND BIAS
+* The divider's current comes from the bias block, which sets it against a replica of the
+* divider's rppd loads. The driver's copy goes into a diode in place of the driver.
 VDD vdd 0 {vdd}
-IBD vdd ibdiv 53u
-RBD vdd ibdiv 1meg
+IREF vdd iref 50u
+RREF vdd iref 1meg
+XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XLDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 
 * LO frequency in GHz, read by the control block
 VFLO flo_ghz 0 {flo/1e9}
