@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted core png logic flow model model-convergence model-slip datasheet clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted core png logic flow model model-convergence model-settling model-slip datasheet clean
 
 all: check
 
@@ -129,9 +129,26 @@ model-convergence: deps extracted
 	$(PYTHON) -m model.convergence $(CONVERGENCE)/chosen $(CONVERGENCE)/half_step $(CONVERGENCE)/tight_reltol \
 	  $(CONVERGENCE)/double_length
 
-# The nominal run at tt with the model's fitted filter poles at half their frequency
+# The divider's and the mixer's bias nodes over 30 ns after the start, averaged over LO output periods.
+# The run prints no row's figure, so signoff reports the rows as not measured. The target passes
+# when the last averages were printed.
+SETTLING := build/model/settling
+
+model-settling: deps extracted
+	MODEL_SETTLING=1 $(SIM) model --corner tt --samples 0 --out $(SETTLING) || \
+	  grep -q '^source_cm_30ns = ' $(SETTLING)/spec/model/tt/command.log
+
+# The nominal run at tt on a copy of the project with the planted pole slip applied. The copy takes
+# the tracked files and the drawn core, so the worktree itself is never patched.
+SLIP := build/model/slip
+
 model-slip: deps extracted
-	MODEL_POLE_SCALE=0.5 $(SIM) model --corner tt --samples 0 --out build/model/slip
+	rm -rf $(SLIP)
+	mkdir -p $(SLIP)/project/build/bbcore
+	git ls-files -z | rsync -a --from0 --files-from=- . $(SLIP)/project
+	cp build/bbcore/bbcore.gds build/bbcore/bbcore_merged.spice $(SLIP)/project/build/bbcore
+	cd $(SLIP)/project && patch -p1 < tests/faults/model_pole_slip.patch
+	cd $(SLIP)/project && $(SIM) model --corner tt --samples 0 --out ../run
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -15,7 +16,7 @@ def report(name, value):
 
 
 def evaluate(context, parameters, responses, nominal):
-    chain = Chain(parameters, context.pole_scale)
+    chain = Chain(parameters)
     figures = tone_figures(chain)
     figures["tone_image_dbc"] = figures.pop("irr_dbc")
     gain_ratio, phase_error = imbalance(chain)
@@ -62,6 +63,10 @@ def evaluate(context, parameters, responses, nominal):
 def main():
     try:
         context = runs.Context.from_environment()
+        if os.environ.get("MODEL_SETTLING"):
+            for name, value in runs.settling(context).items():
+                report(name, value)
+            return 0
         nominal = context.sample is None
         parameters, responses, cases = runs.block_parameters(context, full=nominal)
         figures = evaluate(context, parameters, responses, nominal)

@@ -47,18 +47,14 @@ class Envelope:
 
 
 class Chain:
-    """The chain of one corner, with both filters fitted once. pole_scale moves every fitted pole
-    by that factor at the same DC gain, to show what a slipped filter does to the figures."""
+    """The chain of one corner, with both filters fitted once."""
 
-    def __init__(self, parameters, pole_scale=1.0):
+    def __init__(self, parameters):
         if not isinstance(parameters, BlockParameters):
             raise ModelError("the chain needs BlockParameters")
         self.parameters = parameters
         self.filter_i = fit_filter(parameters.filter_frequency, parameters.filter_i, f"{parameters.corner} filter_i")
         self.filter_q = fit_filter(parameters.filter_frequency, parameters.filter_q, f"{parameters.corner} filter_q")
-        if pole_scale != 1.0:
-            self.filter_i = self.filter_i.scaled(pole_scale)
-            self.filter_q = self.filter_q.scaled(pole_scale)
 
     def code_currents(self, codes_i, codes_q):
         codes_i, codes_q = _codes(codes_i), _codes(codes_q)

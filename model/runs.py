@@ -23,6 +23,7 @@ SAMPLE_STEPS = [0.0, TONE_STEP_UA, -TONE_STEP_UA]
 DRIVER_STEPS = [TONE_STEP_UA, 1.2 * TONE_STEP_UA]
 DRIVER_RUN = (8e-9, 8, 4e-12)  # stop, periods in the window, largest step
 SAMPLE_RUN = (4.5e-9, 2, 3e-12)
+SETTLING_ENDS = (1e-9, 2e-9, 4.5e-9, 9e-9, 18e-9, 30e-9)  # ends of the averaged LO output periods
 SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
 CODE_PERIOD = 1 / 32e6
 TONE_MAX_STEP = 1e-9
@@ -47,7 +48,6 @@ class Context:
     sample: int | None
     step_scale: float = 1.0
     reltol: float | None = None
-    pole_scale: float = 1.0
     length_scale: float = 1.0
 
     @classmethod
@@ -62,7 +62,7 @@ class Context:
                    Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"],
                    float(os.environ["SIGNOFF_VDD"]), int(seed) if seed else None,
                    float(os.environ.get("MODEL_STEP_SCALE", "1")), float(reltol) if reltol else None,
-                   float(os.environ.get("MODEL_POLE_SCALE", "1")), float(os.environ.get("MODEL_LENGTH_SCALE", "1")))
+                   float(os.environ.get("MODEL_LENGTH_SCALE", "1")))
 
 
 # SIMULATION
@@ -171,7 +171,7 @@ def filter_responses(context, widths=MIRROR_WIDTHS):
 
 # DIVIDER, MIXER AND DRIVER
 
-def mixer_lines(context, steps, run, label="mixer"):
+def mixer_lines(context, steps, run, label="mixer", aid=True):
     """Phasors of the carrier line at the driver input and the load, and the quad currents, for
     each DC step at the diodes."""
     stop_s, periods, step_s = run
@@ -181,7 +181,8 @@ def mixer_lines(context, steps, run, label="mixer"):
         lines.append(f"let bbi_{index} = {max(step, 0) * 1e-6:g}")
         lines.append(f"let bbq_{index} = {max(-step, 0) * 1e-6:g}")
     figures = simulate(context, "mixer", label, STEPS="\n".join(lines), TSTOP=f"{stop_s:g}", PERIODS=periods,
-                       TSTEP=f"{step_s:g}", INDICES=" ".join(str(index) for index in range(len(steps))))
+                       TSTEP=f"{step_s:g}", INDICES=" ".join(str(index) for index in range(len(steps))),
+                       AID=int(aid))
     cases = []
     for index, step in enumerate(steps):
         keys = [f"{name}_{index}" for name in
@@ -199,6 +200,24 @@ def mixer_lines(context, steps, run, label="mixer"):
                       "lo": complex(value["lo_re"], value["lo_im"])})
 
     return cases
+
+
+def settling(context):
+    """Averages of the divider's and the mixer's bias nodes over one LO output period, at each of
+    SETTLING_ENDS after a start from the operating point without a step."""
+    _, _, step_s = SAMPLE_RUN
+    ends = [f"let end_{index} = {end:g}" for index, end in enumerate(SETTLING_ENDS)]
+    figures = simulate(context, "settling", ENDS="\n".join(ends), TSTEP=f"{step_s * context.step_scale:g}",
+                       TSTOP=f"{SETTLING_ENDS[-1]:g}", INDICES=" ".join(str(index) for index in range(len(ends))))
+    names = ("ibdiv", "vlob", "gate_cm", "lo_cm", "source_cm")
+    table = {}
+    for index, end in enumerate(SETTLING_ENDS):
+        for name in names:
+            key = f"{name}_{index}"
+            if key not in figures:
+                raise RunError(f"the settling run printed no {key}")
+            table[f"{name}_{end * 1e9:g}ns".replace(".", "p")] = figures[key]
+    return table
 
 
 def same_divider_state(cases):
@@ -318,7 +337,7 @@ def block_parameters(context, full):
     if full:
         code_i, code_q = code_currents(context, [(code, code) for code in range(16)])
         stop, periods, step = DRIVER_RUN
-        driven = mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver")
+        driven = mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver", aid=False)
         same_divider_state(cases + driven)
         amplitude, gain = driver_curve(driven)
         conversion_i, conversion_q, feedthrough = mixer_parameters(cases, driven[0])

@@ -335,9 +335,11 @@ def test_slipped_filter_moves_the_tone_error(tmp_path, scale, least, most):
     parameters = ideal_parameters(filter_frequency=FREQUENCY, filter_i=one_pole(10e6), filter_q=one_pole(10e6))
     codes_i, codes_q = tone_sequence(2)
     current_i, current_q = measured_tone(tmp_path, codes_i, codes_q, 10e6)
-    slipped = tone_agreement(Chain(parameters, pole_scale=scale), codes_i, codes_q, current_i, current_q, 2)
+    chain = Chain(parameters)
+    chain.filter_i, chain.filter_q = chain.filter_i.scaled(scale), chain.filter_q.scaled(scale)
+    slipped = tone_agreement(chain, codes_i, codes_q, current_i, current_q, 2)
     assert least < slipped["tone_error_db"] < most
-    own = tone_figures(Chain(parameters, pole_scale=scale))["pout_dbm"] - tone_figures(parameters)["pout_dbm"]
+    own = tone_figures(chain)["pout_dbm"] - tone_figures(parameters)["pout_dbm"]
     assert slipped["tone_error_db"] == pytest.approx(own, abs=0.1)
 
 

@@ -4,6 +4,7 @@ model mixer: divider, mixer and driver with DC baseband steps, lines at the driv
 .param flo=4.8e9
 .param bbi=0
 .param bbq=0
+.param aid=$AID
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -62,6 +63,24 @@ RLOAD out 0 100
 
 * START-UP KICK
 IKICK 0 xdiv.mp PULSE(0 2u 0 10p 10p 200p 1)
+
+* START-UP AID
+* The LO start pumps charge out of ibdiv (3.7 pF on the divider's diode) and moves the average of
+* the quad gates away from VLOB (20 kOhm feeds with the 0.6 pF couplings). Both settle with about
+* 14 ns. From 0.6 to 2 ns, while the divider runs, ibdiv and VLOB are held at their operating
+* points, which are also their settled values, and the common mode of the four gates is pulled onto
+* VLOB. The common mode carries no LO fundamental, so the pull leaves the LO swing alone. The long
+* cases run without it, as the chaincw deck does, so that both carry the same drift.
+.func aidwindow() {aid * max(0, min(min(1, (time - 0.6n) / 100p), (2.0n - time) / 400p))}
+.func gatecm() {(v(xmix.gip) + v(xmix.gin) + v(xmix.gqp) + v(xmix.gqn)) / 4}
+CHBD holdbd 0 10n
+BHBD ibdiv holdbd I = v(ibdiv, holdbd) * (1n + 0.1 * aidwindow())
+CHLB holdlb 0 10n
+BHLB xmix.vlob holdlb I = v(xmix.vlob, holdlb) * (1n + 0.1 * aidwindow())
+BGIP xmix.gip 0 I = 5m * aidwindow() * (gatecm() - v(holdlb))
+BGIN xmix.gin 0 I = 5m * aidwindow() * (gatecm() - v(holdlb))
+BGQP xmix.gqp 0 I = 5m * aidwindow() * (gatecm() - v(holdlb))
+BGQN xmix.gqn 0 I = 5m * aidwindow() * (gatecm() - v(holdlb))
 
 .control
 save v(mop) v(mon) v(out) v(loip) v(loin) i(vsip) i(vsin) i(vsqp) i(vsqn) v(flo_ghz)

@@ -116,14 +116,48 @@ level, with their ratios kept. A mismatch sample leaves the driver's gain flat, 
 deck at the top width only. A case whose divider started in the other state (its output phase more
 than 45 degrees from the first case's) fails the run.
 
+The short cases run with a start-up aid in the deck (see Start-up settling). From 0.6 to 2 ns,
+while the divider runs, ibdiv and VLOB are held at their operating points through 10 ohm, and the
+common mode of the four quad gates is pulled onto VLOB through 200 ohm a gate. The aid is then
+released over 0.4 ns, two nanoseconds before the window. Both targets are the nodes' settled
+values, because no DC current flows into ibdiv's gates or through the gate feeds once the LO runs.
+The gates' common mode carries no LO fundamental, so the pull does not load the LO. The long cases
+run without the aid, as the chaincw deck does, so that both carry the same drift.
+
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes held
 at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the load over
-the same eight periods at the end of 8 ns. Note that no run of the model is settled in full.
-Something in the LO path settles over several nanoseconds (most likely the divider's bias node, with
-3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.18 dB from 8 to 16
-ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power
-and the chain's are therefore read at the same instant, so that the drift is left out of the
-comparison.
+the same eight periods at the end of 8 ns. Note that no run of the model is settled in full, and
+the model's CW power and the chain's are therefore read at the same instant, so that the drift is
+left out of the comparison. The chain's output line grew by 0.18 dB from 8 to 16 ns (cw_chain_dbm
+in `make model-convergence`, chosen against double_length).
+
+## Start-up settling
+
+Every mixer case and the chaincw run start the divider from the operating point. `make
+model-settling` runs the mixer deck's circuit without a step for 30 ns at tt (deck settling) and
+prints the average of each bias node over the LO output period that ends at each time:
+
+| Node | Operating point | 1 ns | 2 ns | 4.5 ns | 9 ns | 18 ns | 30 ns |
+|---|---|---|---|---|---|---|---|
+| ibdiv (V) | 0.3885 | 0.3849 | 0.3848 | 0.3854 | 0.3863 | 0.3875 | 0.3881 |
+| VLOB (V) | 1.1356 | 1.1417 | 1.1452 | 1.1478 | 1.1458 | 1.1411 | 1.1379 |
+| quad gates, common mode (V) | 1.1356 | 1.1794 | 1.1814 | 1.1733 | 1.1627 | 1.1495 | 1.1415 |
+| LO buffer outputs, common mode (V) | | 0.8419 | 0.8399 | 0.8372 | 0.8335 | 0.8280 | 0.8257 |
+| I quad sources, common mode (V) | | 0.5895 | 0.6262 | 0.6240 | 0.6194 | 0.6140 | 0.6105 |
+
+The operating points are those that ngspice prints at the start of the same run. Two nodes settle
+slowly, with time constants of 11 to 14 ns between the columns of the table:
+
+- ibdiv, the divider's bias and the LO termination centre (3.7 pF on the diode). The LO start pumps
+  charge out of it through the clock and tail gates, so it falls by about 3.7 mV and recovers towards
+  its operating point. It sets both buffer tails, so the LO amplitude and the buffers' common mode
+  follow it.
+- The quad gate feeds (20 kOhm from VLOB with the 0.6 pF couplings). The gates' average starts about
+  45 mV above VLOB and decays back onto it, and VLOB (1.35 pF) is pulled along through the four
+  feeds. The quad sources follow the gates.
+
+The gates' decay is the larger one. In the settled state no DC current flows in the gate feeds or in ibdiv's gates, so both nodes return to
+their operating points.
 
 Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
 checked for the number of points and the first and last abscissa that its deck asked for. The
@@ -165,10 +199,13 @@ filter.
 
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
-| tt, fitted poles | 0.013 | -0.358 | -0.345 | `make model-convergence` (chosen) |
-| tt, fitted poles at half their frequency | -1.457 | -0.358 | -1.816 | `make model-slip` |
+| tt, fitted poles | 0.013 | -0.349 | -0.337 | `signoff sim signoff/elmtx.toml model --corner tt --samples 2 -j 2` |
+| tt, fitted poles at half their frequency | -1.421 | -0.349 | -1.770 | `make model-slip` |
 
-With the slipped poles the row fails, as it must, and the model's EVM reads 6.81% against 5.71%.
+The slip is the planted fault tests/faults/model_pole_slip.patch. `make model-slip` copies the
+tracked files and the drawn core under build/model/slip, applies the patch there and runs the
+nominal bench at tt, so the worktree itself is never patched. With the slipped poles the row fails,
+as it must, and the model's EVM reads 6.73% against 5.69%.
 The other corners read tone_error_db between 0.002 and 0.030 dB and pout_error_db between -0.42
 and +0.13 dB (`signoff sim signoff/elmtx.toml model --corner ss_hot,ss_hot_bcs,ss_cold,ff_cold
 --samples 0`).
@@ -202,20 +239,25 @@ point held by .ic, which re-read the netlist and stepped gmin every time. The ne
 latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
 the held latches every time and only delays gmin stepping.
 
-A mismatch sample still misses its 15 s of CPU by far. Its three short mixer cases take 43 s of
-its 50 s, and each is a restart of the divider that needs 4.5 ns before the I/Q ratios hold. At
-2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make model-convergence`
-at commit a1ea627), which moved the 3-sigma image rejection of four samples by 4.9 dB. About 250
-of the 310 MOS devices in the mixer deck are the extracted core, which only supplies the quad
-current there. A larger step only added rejected points. ngspice starts with the netlist in a
-fraction of a second, so running all of a sample's decks in one process would save little, and
-it was not done.
+A mismatch sample still misses its 15 s of CPU. On the current design one tt sample takes 23.1 s
+of user CPU for the whole command, of which the mixer deck alone takes 22.6 s, the core deck 1.8 s
+and the filter deck 0.7 s. These were measured with /usr/bin/time on sample 1 of `signoff sim
+signoff/elmtx.toml model --corner tt --samples 2 -j 2`, the command run by hand with that sample's
+header, netlist and seed, and each deck rerun alone with `ngspice -b`. The command printed the same
+figures as the signoff run. The fault phase therefore reruns 80 samples of about 23 s.
+
+Each of the three short mixer cases is a restart of the divider that needs 4.5 ns before the I/Q
+ratios hold. At 2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make
+model-convergence` at commit a1ea627), which moved the 3-sigma image rejection of four samples by
+4.9 dB. A larger step only added rejected points. ngspice starts with the netlist in a fraction of
+a second, so running all of a sample's decks in one process would save little, and it was not
+done. Two ways to start the divider once a sample were tried and not kept (see the failure notes
+on the model bench).
 
 The planted Q-side divider slip (tests/faults/div2_q_route_load.patch) still applies and is still
 caught on irr: with it, every sample at ss_hot reads 12.6 to 13.0 dBc and the 3-sigma figure of
 four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --samples 4` with the
-patch applied). Because the sample time barely moved, the fault phase still reruns 80 samples of
-about 50 s.
+patch applied). That run was made with the same mixer deck as today.
 
 The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench
 at tt with four mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5,
@@ -241,14 +283,16 @@ moves by +0.05% to +0.11% in every sample and in the nominal run, and its phase 
 -0.04 degrees. This is a slow settling that is common to all samples and not a mismatch effect,
 but it moves the 3-sigma image rejection of the four samples by 1.8 dB and the LO leakage by 1.1
 dB, and the pout_error figure by 0.056 dB, just inside its tenth. The 4.5 ns cases were the
-length before this change as well, so the earlier sign-off figures carry the same error. Finding
-the slow node and a length that settles it is still open.
+length before this change as well, so the earlier sign-off figures carry the same error. The slow
+nodes are ibdiv and the quad gate feeds (see Start-up settling). With time constants near 14 ns, the
+length at which the ratios would hold to a tenth of the irr margin is several tens of
+nanoseconds, so a settled length is still open.
 
 ## What the model leaves out
 
 - The DACs' clock-to-output delay. It turns the tone's line by a fraction of a degree and leaves
   its power alone.
-- Settling of the divider's bias beyond 8 ns (see Parameters).
+- The start-up settling of ibdiv and the quad gates beyond each run's length (see Start-up settling).
 - AM-PM and compression beyond the measured driver curve.
 - The mixer's own nonlinearity. C_I and C_Q come from steps as large as the tone's peak and are
   used at every level.

@@ -104,6 +104,34 @@ are back at 4.5 ns and 3 ps, read over the last two periods.
 The same target then ran the short cases at 4.5 ns against 9 ns. The mixer's own I/Q gain error
 moved by +0.05% to +0.11% in every run, the nominal one included, so the cause is a slow settling
 of the divider, mixer and driver together and not a mismatch. It moved the 3-sigma image
-rejection of four samples by 1.8 dB. The 4.5 ns length is the one the bench had before, and it
-stays until the slow node is found. The figures are in the model's notes under "Run time and
-convergence".
+rejection of four samples by 1.8 dB. `make model-settling` later found the two slow nodes, ibdiv
+and the quad gate feeds, with 11 to 14 ns (the model's notes, "Start-up settling"). The short cases
+now carry a start-up aid that brings both to their settled values by 2.4 ns. The figures are in the
+model's notes under "Run time and convergence".
+
+## Start-up aid that loaded the LO
+
+The first aid pulled each quad gate onto VLOB through 100 ohm and held ibdiv from the start of
+the run. Through the 0.6 pF couplings the pull loaded the LO buffers, so the swing collapsed while
+it was on, and the gates kept a differential offset of their own when it was released. Holding
+ibdiv from the start also delayed the divider's start until the hold was released. The aid now
+begins after the divider runs and pulls only the gates' common mode, which carries no LO
+fundamental.
+
+## Ratio cases after a single divider start
+
+To bring a mismatch sample to 15 s, the three short cases were run in one transient after a single
+divider start, with the quad current steps drawn by bench current sources between the
+transconductor drains on the core's side of the sense sources. Three things failed it:
+
+- The quad sources took most of a nanosecond to settle after each step, not tens of picoseconds,
+  because each step moves them by tens of millivolts on their 1 pF capacitors.
+- The conversion common to both paths kept drifting after the start-up aid, and the I and Q
+  windows lie at different times in one run, so the drift read as an I/Q gain error.
+- Repeated cycles of the three cases in one run gave I/Q gain errors that scattered from cycle to
+  cycle by several times what a tenth of the irr margin allows, even with a nanosecond of settling
+  per case. Windows at whole LO output
+  periods and an I case on each side of the Q case reduced the scatter but did not remove it.
+
+Three restarts keep every case at the same time after its start, so the common drift cancels in the
+ratios. The trial decks were not kept, so their readings are described and not quoted.
