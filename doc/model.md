@@ -107,7 +107,7 @@ The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) 
 step in one path, and drives the divider, the mixer, the driver, the balun and the 100 ohm load. The
 step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the divider (with the 2
 uA kick of the other benches) and reads the lines and the quad currents over the last output
-periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 4.5 ns at a 3 ps
+periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 3.5 ns at a 3 ps
 step, read over the last two periods. They give the ratios that image rejection and LO leakage need.
 The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step, read over the last
 eight periods, because the output line at the load settles slowly with the tank. They give the
@@ -119,7 +119,7 @@ than 45 degrees from the first case's) fails the run.
 The short cases run with a start-up aid in the deck (see Start-up settling). From 0.6 to 2 ns,
 while the divider runs, ibdiv and VLOB are held at their operating points through 10 ohm, and the
 common mode of the four quad gates is pulled onto VLOB through 200 ohm a gate. The aid is then
-released over 0.4 ns, two nanoseconds before the window. Both targets are the nodes' settled
+released over 0.4 ns, 0.27 ns before the window. Both targets are the nodes' settled
 values, because no DC current flows into ibdiv's gates or through the gate feeds once the LO runs.
 The gates' common mode carries no LO fundamental, so the pull does not load the LO. The long cases
 run without the aid, as the chaincw deck does, so that both carry the same drift.
@@ -199,7 +199,7 @@ filter.
 
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
-| tt, fitted poles | 0.013 | -0.349 | -0.337 | `signoff sim signoff/elmtx.toml model --corner tt --samples 2 -j 2` |
+| tt, fitted poles | 0.013 | -0.349 | -0.336 | `make model-convergence` (chosen) |
 | tt, fitted poles at half their frequency | -1.421 | -0.349 | -1.770 | `make model-slip` |
 
 The slip is the planted fault tests/faults/model_pole_slip.patch. `make model-slip` copies the
@@ -220,15 +220,15 @@ because the gain beyond the curve is unknown.
 ## Run time and convergence
 
 The bench runs its decks one after another in one command. The times below are wall times at tt
-on 8 cores shared with other work, with the bench's five runs (nominal and four samples) at once,
-which is close to their CPU time:
+on 8 cores shared with other work, with two of the bench's runs at a time, which is close to their
+CPU time:
 
 | Run | Before (6fa2f15) | Now | Source |
 |---|---|---|---|
-| nominal, whole bench, tt | 4 min 51 s | 2 min 16 s to 2 min 24 s | `make model` before, `make model-slip` and `make model-convergence` (chosen) now |
+| nominal, whole bench, tt | 4 min 51 s | 1 min 24 s | `make model` before, `make model-convergence` (chosen) now |
 | nominal, whole bench, other corners | not measured | 2 min 28 s to 2 min 57 s | the corner run above |
 | core deck, 16 codes | 41 s | 5 to 7 s | the runs of the first row |
-| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
+| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 19 to 23 s | `make model-convergence` (chosen), 3.5 ns cases with the aid |
 
 The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases
 went from four of 11 ns at 2 ps to two of 8 ns at 4 ps, with the three short cases giving the
@@ -239,25 +239,32 @@ point held by .ic, which re-read the netlist and stepped gmin every time. The ne
 latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
 the held latches every time and only delays gmin stepping.
 
-A mismatch sample still misses its 15 s of CPU. On the current design one tt sample takes 23.1 s
-of user CPU for the whole command, of which the mixer deck alone takes 22.6 s, the core deck 1.8 s
-and the filter deck 0.7 s. These were measured with /usr/bin/time on sample 1 of `signoff sim
-signoff/elmtx.toml model --corner tt --samples 2 -j 2`, the command run by hand with that sample's
-header, netlist and seed, and each deck rerun alone with `ngspice -b`. The command printed the same
-figures as the signoff run. The fault phase therefore reruns 80 samples of about 23 s.
+A mismatch sample still misses its 15 s of CPU. One tt sample took 23.1 s of user CPU for the
+whole command with the short cases at 4.5 ns and no aid, and 24.3 s with the committed 3.5 ns cases
+and the aid. Both were measured with /usr/bin/time on sample 1, the command run by hand with that
+sample's header, netlist and seed from `signoff sim` (the first from `--corner tt --samples 2 -j 2`
+at commit 0f53ff2, the second from the chosen run of `make model-convergence`), and each printed the
+same figures as its signoff run. Alone with `ngspice -b`, the mixer deck of the first took 22.6 s,
+the core deck 1.8 s and the filter deck 0.7 s. The shorter cases simulate 22% fewer nanoseconds,
+but the machine was shared with other work and the two measurements lie within its scatter. The
+wall times of the samples, run two at a time, show the saving better: 22 to 28 s with 4.5 ns cases
+and the aid (`make model-convergence` at commit 673d710), and 19 to 23 s with 3.5 ns. The fault
+phase therefore reruns 80 samples of about 20 to 24 s.
 
-Each of the three short mixer cases is a restart of the divider that needs 4.5 ns before the I/Q
-ratios hold. At 2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make
-model-convergence` at commit a1ea627), which moved the 3-sigma image rejection of four samples by
-4.9 dB. A larger step only added rejected points. ngspice starts with the netlist in a fraction of
-a second, so running all of a sample's decks in one process would save little, and it was not
-done. Two ways to start the divider once a sample were tried and not kept (see the failure notes
-on the model bench).
+Each short case is a restart of the divider. Without the aid, 2.5 ns read an I/Q gain error 0.15%
+higher than 5 ns (`make model-convergence` at commit a1ea627), which moved the 3-sigma image
+rejection of four samples by 4.9 dB. The aid is released at 2.4 ns, and 3.5 ns leaves room for the
+quad sources to settle and for the two-period window. A larger step only added rejected points.
+ngspice starts with the netlist in a fraction of a second, so running all of a sample's decks in
+one process would save little, and it was not done. Starting the divider once a sample, with the
+three cases one after another in one run, did not give stable ratios (see the failure notes on the
+model bench).
 
 The planted Q-side divider slip (tests/faults/div2_q_route_load.patch) still applies and is still
-caught on irr: with it, every sample at ss_hot reads 12.6 to 13.0 dBc and the 3-sigma figure of
-four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --samples 4` with the
-patch applied). That run was made with the same mixer deck as today.
+caught on irr with the 3.5 ns cases and the aid. With it, every sample at ss_hot reads 13.0 to 13.3
+dBc and the 3-sigma figure of four samples 12.8 dBc, against 28 dBc (`patch -p1` on a copy of the
+tracked files and the drawn core under build/, then `signoff sim signoff/elmtx.toml model --corner
+ss_hot --samples 4 -j 2` there).
 
 The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench
 at tt with four mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5,
@@ -268,25 +275,33 @@ figure over the four samples. Each difference must stay below a tenth of its row
 last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59 against 27 dBc,
 unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43 against -1 dB).
 
-| Setting against the chosen one | irr, largest in a sample | irr, 3 sigma | lo_leakage, largest in a sample | lo_leakage, 3 sigma | evm | pout_error |
-|---|---|---|---|---|---|---|
-| half the step | 0.14 dB | 0.15 dB | 0.14 dB | 0.14 dB | 0.0001 | 0.002 dB |
-| reltol 1e-5 | 0.20 dB | 0.19 dB | 0.22 dB | 0.23 dB | 0.0000 | 0.004 dB |
-| twice the length | 2.24 dB | 1.79 dB | 1.05 dB | 1.13 dB | 0.001 | 0.056 dB |
-| a tenth of the margin | 0.36 dB | 0.36 dB | 0.64 dB | 0.64 dB | 0.40 | 0.057 dB |
+| Short cases | Setting against the chosen one | irr, 3 sigma | lo_leakage, 3 sigma | evm | pout_error | irr, largest in a sample | lo_leakage, largest in a sample |
+|---|---|---|---|---|---|---|---|
+| 4.5 ns, no aid (0f53ff2) | half the step | 0.15 dB | 0.14 dB | 0.0001 | 0.002 dB | 0.14 dB | 0.14 dB |
+| 4.5 ns, no aid (0f53ff2) | reltol 1e-5 | 0.19 dB | 0.23 dB | 0.0000 | 0.004 dB | 0.20 dB | 0.22 dB |
+| 4.5 ns, no aid (0f53ff2) | twice the length | 1.79 dB | 1.13 dB | 0.001 | 0.056 dB | 2.24 dB | 1.05 dB |
+| 4.5 ns, aid (673d710) | half the step | 0.08 dB | 0.01 dB | 0.0001 | 0.002 dB | 0.05 dB | 0.02 dB |
+| 4.5 ns, aid (673d710) | reltol 1e-5 | 0.07 dB | 0.00 dB | 0.0001 | 0.004 dB | 0.09 dB | 0.02 dB |
+| 4.5 ns, aid (673d710) | twice the length | 0.01 dB | 0.06 dB | 0.0005 | 0.049 dB | 0.67 dB | 0.15 dB |
+| 3.5 ns, aid (chosen) | half the step | 0.26 dB | 0.00 dB | 0.0005 | 0.002 dB | 0.43 dB | 0.02 dB |
+| 3.5 ns, aid (chosen) | reltol 1e-5 | 0.21 dB | 0.00 dB | 0.0004 | 0.004 dB | 0.39 dB | 0.01 dB |
+| 3.5 ns, aid (chosen) | twice the length | 0.03 dB | 0.27 dB | 0.0004 | 0.048 dB | 0.54 dB | 0.20 dB |
+| | a tenth of the margin | 0.36 dB | 0.64 dB | 0.40 | 0.057 dB | | |
 
-The steps pass. The I/Q gain and phase errors of the samples move by at most 0.006% and 0.004
-degrees with them, against the 0.33% and 0.33 degrees that the image budget allows for one sigma.
+The rows take the 3-sigma figure of irr and lo_leakage, and every setting of the chosen 3.5 ns
+cases holds each row's figure within a tenth of its margin. With the chosen cases the four samples
+read 47.9 to 52.5 dBc of image rejection and 44.1 dBc at 3 sigma, and the nominal run 68.1 dBc. A
+single sample's figure moves by up to 0.54 dB, in samples whose image lies 20 to 25 dB below the
+row's limit, where a small change of the I/Q error is a large change in dB. pout_error moves by
+0.048 dB with twice the length. It comes from the long cases and the chaincw run, which have no
+aid, and is just inside its tenth.
 
-The length does not. With the short cases at 9 ns in place of 4.5 ns, the mixer's own gain error
-moves by +0.05% to +0.11% in every sample and in the nominal run, and its phase error by -0.03 to
--0.04 degrees. This is a slow settling that is common to all samples and not a mismatch effect,
-but it moves the 3-sigma image rejection of the four samples by 1.8 dB and the LO leakage by 1.1
-dB, and the pout_error figure by 0.056 dB, just inside its tenth. The 4.5 ns cases were the
-length before this change as well, so the earlier sign-off figures carry the same error. The slow
-nodes are ibdiv and the quad gate feeds (see Start-up settling). With time constants near 14 ns, the
-length at which the ratios would hold to a tenth of the irr margin is several tens of
-nanoseconds, so a settled length is still open.
+Without the aid, the short cases at 9 ns in place of 4.5 ns moved the mixer's own gain error by
++0.05% to +0.11% in every sample and in the nominal run. This is the start-up settling of ibdiv
+and the quad gates (see Start-up settling). With the aid, twice the length still moves the nominal
+run's mixer gain error by +0.03% at 4.5 ns and by +0.01% at 3.5 ns, so part of the drift is a
+settling that the aid does not reach. It is common to all samples and leaves the 3-sigma figures
+within their tenths.
 
 ## What the model leaves out
 

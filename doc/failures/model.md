@@ -106,8 +106,8 @@ moved by +0.05% to +0.11% in every run, the nominal one included, so the cause i
 of the divider, mixer and driver together and not a mismatch. It moved the 3-sigma image
 rejection of four samples by 1.8 dB. `make model-settling` later found the two slow nodes, ibdiv
 and the quad gate feeds, with 11 to 14 ns (the model's notes, "Start-up settling"). The short cases
-now carry a start-up aid that brings both to their settled values by 2.4 ns. The figures are in the
-model's notes under "Run time and convergence".
+now carry a start-up aid that brings both to their settled values by 2.4 ns, and they run for
+3.5 ns. The figures are in the model's notes under "Run time and convergence".
 
 ## Start-up aid that loaded the LO
 
