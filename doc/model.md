@@ -107,7 +107,7 @@ The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) 
 step in one path, and drives the divider, the mixer, the driver, the balun and the 100 ohm load. The
 step of 140 uA is the tone's peak (6.96 codes of 20 uA). Each case restarts the divider (with the 2
 uA kick of the other benches) and reads the lines and the quad currents over the last output
-periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 4.5 ns at a 3 ps
+periods. Every run has three short cases (no step, 140 uA in I, 140 uA in Q) of 3.5 ns at a 3 ps
 step, read over the last two periods. They give the ratios that image rejection and LO leakage need.
 The nominal run adds two long cases (140 and 168 uA in I) of 8 ns at a 4 ps step, read over the last
 eight periods, because the output line at the load settles slowly with the tank. They give the
@@ -116,14 +116,48 @@ level, with their ratios kept. A mismatch sample leaves the driver's gain flat, 
 deck at the top width only. A case whose divider started in the other state (its output phase more
 than 45 degrees from the first case's) fails the run.
 
+The short cases run with a start-up aid in the deck (see Start-up settling). From 0.6 to 2 ns,
+while the divider runs, ibdiv and VLOB are held at their operating points through 10 ohm, and the
+common mode of the four quad gates is pulled onto VLOB through 200 ohm a gate. The aid is then
+released over 0.4 ns, 0.27 ns before the window. Both targets are the nodes' settled
+values, because no DC current flows into ibdiv's gates or through the gate feeds once the LO runs.
+The gates' common mode carries no LO fundamental, so the pull does not load the LO. The long cases
+run without the aid, as the chaincw deck does, so that both carry the same drift.
+
 The nominal run also simulates the whole chain (deck chaincw) at the top setting with the codes held
 at I = 14 and Q = 7, with the slave latches set by .ic, and reads the carrier line at the load over
-the same eight periods at the end of 8 ns. Note that no run of the model is settled in full.
-Something in the LO path settles over several nanoseconds (most likely the divider's bias node, with
-3.7 pF on its diode, as the LO pumps it), and the chain's output line grew by 0.18 dB from 8 to 16
-ns (cw_chain_dbm in `make model-convergence`, chosen against double_length). The model's CW power
-and the chain's are therefore read at the same instant, so that the drift is left out of the
-comparison.
+the same eight periods at the end of 8 ns. Note that no run of the model is settled in full, and
+the model's CW power and the chain's are therefore read at the same instant, so that the drift is
+left out of the comparison. The chain's output line grew by 0.18 dB from 8 to 16 ns (cw_chain_dbm
+in `make model-convergence`, chosen against double_length).
+
+## Start-up settling
+
+Every mixer case and the chaincw run start the divider from the operating point. `make
+model-settling` runs the mixer deck's circuit without a step for 30 ns at tt (deck settling) and
+prints the average of each bias node over the LO output period that ends at each time:
+
+| Node | Operating point | 1 ns | 2 ns | 4.5 ns | 9 ns | 18 ns | 30 ns |
+|---|---|---|---|---|---|---|---|
+| ibdiv (V) | 0.3886 | 0.3849 | 0.3849 | 0.3855 | 0.3864 | 0.3875 | 0.3882 |
+| VLOB (V) | 1.1356 | 1.1417 | 1.1452 | 1.1478 | 1.1458 | 1.1411 | 1.1379 |
+| quad gates, common mode (V) | 1.1356 | 1.1794 | 1.1815 | 1.1734 | 1.1627 | 1.1495 | 1.1416 |
+| LO buffer outputs, common mode (V) | | 0.8415 | 0.8395 | 0.8369 | 0.8332 | 0.8279 | 0.8254 |
+| I quad sources, common mode (V) | | 0.5895 | 0.6263 | 0.6241 | 0.6196 | 0.6142 | 0.6107 |
+
+The operating points are those that ngspice prints at the start of the same run. Two nodes settle
+slowly, with time constants of 11 to 14 ns between the columns of the table:
+
+- ibdiv, the divider's bias and the LO termination centre (3.7 pF on the diode). The LO start pumps
+  charge out of it through the clock and tail gates, so it falls by about 3.7 mV and recovers towards
+  its operating point. It sets both buffer tails, so the LO amplitude and the buffers' common mode
+  follow it.
+- The quad gate feeds (20 kOhm from VLOB with the 0.6 pF couplings). The gates' average starts about
+  45 mV above VLOB and decays back onto it, and VLOB (1.35 pF) is pulled along through the four
+  feeds. The quad sources follow the gates.
+
+The gates' decay is the larger one. In the settled state no DC current flows in the gate feeds or in ibdiv's gates, so both nodes return to
+their operating points.
 
 Every file that the model reads (the AC responses, the noise densities and the clocked tone) is
 checked for the number of points and the first and last abscissa that its deck asked for. The
@@ -165,10 +199,13 @@ filter.
 
 | Run | tone_error_db | cw_error_db | pout_error_db | Source |
 |---|---|---|---|---|
-| tt, fitted poles | 0.013 | -0.358 | -0.345 | `make model-convergence` (chosen) |
-| tt, fitted poles at half their frequency | -1.457 | -0.358 | -1.816 | `make model-slip` |
+| tt, fitted poles | 0.013 | -0.349 | -0.336 | `make model-convergence` (chosen) |
+| tt, fitted poles at half their frequency | -1.421 | -0.349 | -1.770 | `make model-slip` |
 
-With the slipped poles the row fails, as it must, and the model's EVM reads 6.81% against 5.71%.
+The slip is the planted fault tests/faults/model_pole_slip.patch. `make model-slip` copies the
+tracked files and the drawn core under build/model/slip, applies the patch there and runs the
+nominal bench at tt, so the worktree itself is never patched. With the slipped poles the row fails,
+as it must, and the model's EVM reads 6.73% against 5.69%.
 The other corners read tone_error_db between 0.002 and 0.030 dB and pout_error_db between -0.42
 and +0.13 dB (`signoff sim signoff/elmtx.toml model --corner ss_hot,ss_hot_bcs,ss_cold,ff_cold
 --samples 0`).
@@ -182,16 +219,22 @@ because the gain beyond the curve is unknown.
 
 ## Run time and convergence
 
+The times and convergence runs in this section were made with the mixer deck of commit 05eec0a,
+which fed the divider and the driver from fixed 53 uA sources. The deck now takes both currents
+from the bias block, which sets them against a replica rppd. At tt that moves the divider current
+from 53.0 to 53.9 uA and changes no setting chosen here. The settling table above is from the
+current deck.
+
 The bench runs its decks one after another in one command. The times below are wall times at tt
-on 8 cores shared with other work, with the bench's five runs (nominal and four samples) at once,
-which is close to their CPU time:
+on 8 cores shared with other work, with two of the bench's runs at a time, which is close to their
+CPU time:
 
 | Run | Before (6fa2f15) | Now | Source |
 |---|---|---|---|
-| nominal, whole bench, tt | 4 min 51 s | 2 min 16 s to 2 min 24 s | `make model` before, `make model-slip` and `make model-convergence` (chosen) now |
+| nominal, whole bench, tt | 4 min 51 s | 1 min 24 s | `make model` before, `make model-convergence` (chosen) now |
 | nominal, whole bench, other corners | not measured | 2 min 28 s to 2 min 57 s | the corner run above |
 | core deck, 16 codes | 41 s | 5 to 7 s | the runs of the first row |
-| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 49 to 50 s | `make model-convergence` (chosen) |
+| mismatch sample, whole | 40 to 60 s in CI (elmtx architecture, Budgets) | 19 to 23 s | `make model-convergence` (chosen), 3.5 ns cases with the aid |
 
 The nominal run is now within its 3 minutes, with little to spare at ff_cold. Its long mixer cases
 went from four of 11 ns at 2 ps to two of 8 ns at 4 ps, with the three short cases giving the
@@ -202,20 +245,32 @@ point held by .ic, which re-read the netlist and stepped gmin every time. The ne
 latches through sources and runs `op` with noopiter, because the direct Newton iteration fails on
 the held latches every time and only delays gmin stepping.
 
-A mismatch sample still misses its 15 s of CPU by far. Its three short mixer cases take 43 s of
-its 50 s, and each is a restart of the divider that needs 4.5 ns before the I/Q ratios hold. At
-2.5 ns the nominal run's I/Q gain error read 0.15% higher than at 5 ns (`make model-convergence`
-at commit a1ea627), which moved the 3-sigma image rejection of four samples by 4.9 dB. About 250
-of the 310 MOS devices in the mixer deck are the extracted core, which only supplies the quad
-current there. A larger step only added rejected points. ngspice starts with the netlist in a
-fraction of a second, so running all of a sample's decks in one process would save little, and
-it was not done.
+A mismatch sample still misses its 15 s of CPU. One tt sample took 23.1 s of user CPU for the
+whole command with the short cases at 4.5 ns and no aid, and 24.3 s with the committed 3.5 ns cases
+and the aid. Both were measured with /usr/bin/time on sample 1, the command run by hand with that
+sample's header, netlist and seed from `signoff sim` (the first from `--corner tt --samples 2 -j 2`
+at commit 0f53ff2, the second from the chosen run of `make model-convergence`), and each printed the
+same figures as its signoff run. Alone with `ngspice -b`, the mixer deck of the first took 22.6 s,
+the core deck 1.8 s and the filter deck 0.7 s. The shorter cases simulate 22% fewer nanoseconds,
+but the machine was shared with other work and the two measurements lie within its scatter. The
+wall times of the samples, run two at a time, show the saving better: 22 to 28 s with 4.5 ns cases
+and the aid (`make model-convergence` at commit 673d710), and 19 to 23 s with 3.5 ns. The fault
+phase therefore reruns 80 samples of about 20 to 24 s.
+
+Each short case is a restart of the divider. Without the aid, 2.5 ns read an I/Q gain error 0.15%
+higher than 5 ns (`make model-convergence` at commit a1ea627), which moved the 3-sigma image
+rejection of four samples by 4.9 dB. The aid is released at 2.4 ns, and 3.5 ns leaves room for the
+quad sources to settle and for the two-period window. A larger step only added rejected points.
+ngspice starts with the netlist in a fraction of a second, so running all of a sample's decks in
+one process would save little, and it was not done. Starting the divider once a sample, with the
+three cases one after another in one run, did not give stable ratios (see the failure notes on the
+model bench).
 
 The planted Q-side divider slip (tests/faults/div2_q_route_load.patch) still applies and is still
-caught on irr: with it, every sample at ss_hot reads 12.6 to 13.0 dBc and the 3-sigma figure of
-four samples 12.3 dBc (`signoff sim signoff/elmtx.toml model --corner ss_hot --samples 4` with the
-patch applied). Because the sample time barely moved, the fault phase still reruns 80 samples of
-about 50 s.
+caught on irr with the 3.5 ns cases and the aid. With it, every sample at ss_hot reads 13.0 to 13.3
+dBc and the 3-sigma figure of four samples 12.8 dBc, against 28 dBc (`patch -p1` on a copy of the
+tracked files and the drawn core under build/, then `signoff sim signoff/elmtx.toml model --corner
+ss_hot --samples 4 -j 2` there).
 
 The steps were set from `make model-convergence`, and the lengths checked with it. It runs the bench
 at tt with four mismatch samples at the chosen settings, at half of each step (MODEL_STEP_SCALE=0.5,
@@ -226,29 +281,39 @@ figure over the four samples. Each difference must stay below a tenth of its row
 last sign-off: 0.36 dB for irr (31.58 against 28 dBc), 0.64 dB for lo_leakage (20.59 against 27 dBc,
 unmet), 0.40 points for evm (5.99 against 10%) and 0.057 dB for pout_error (-0.43 against -1 dB).
 
-| Setting against the chosen one | irr, largest in a sample | irr, 3 sigma | lo_leakage, largest in a sample | lo_leakage, 3 sigma | evm | pout_error |
-|---|---|---|---|---|---|---|
-| half the step | 0.14 dB | 0.15 dB | 0.14 dB | 0.14 dB | 0.0001 | 0.002 dB |
-| reltol 1e-5 | 0.20 dB | 0.19 dB | 0.22 dB | 0.23 dB | 0.0000 | 0.004 dB |
-| twice the length | 2.24 dB | 1.79 dB | 1.05 dB | 1.13 dB | 0.001 | 0.056 dB |
-| a tenth of the margin | 0.36 dB | 0.36 dB | 0.64 dB | 0.64 dB | 0.40 | 0.057 dB |
+| Short cases | Setting against the chosen one | irr, 3 sigma | lo_leakage, 3 sigma | evm | pout_error | irr, largest in a sample | lo_leakage, largest in a sample |
+|---|---|---|---|---|---|---|---|
+| 4.5 ns, no aid (0f53ff2) | half the step | 0.15 dB | 0.14 dB | 0.0001 | 0.002 dB | 0.14 dB | 0.14 dB |
+| 4.5 ns, no aid (0f53ff2) | reltol 1e-5 | 0.19 dB | 0.23 dB | 0.0000 | 0.004 dB | 0.20 dB | 0.22 dB |
+| 4.5 ns, no aid (0f53ff2) | twice the length | 1.79 dB | 1.13 dB | 0.001 | 0.056 dB | 2.24 dB | 1.05 dB |
+| 4.5 ns, aid (673d710) | half the step | 0.08 dB | 0.01 dB | 0.0001 | 0.002 dB | 0.05 dB | 0.02 dB |
+| 4.5 ns, aid (673d710) | reltol 1e-5 | 0.07 dB | 0.00 dB | 0.0001 | 0.004 dB | 0.09 dB | 0.02 dB |
+| 4.5 ns, aid (673d710) | twice the length | 0.01 dB | 0.06 dB | 0.0005 | 0.049 dB | 0.67 dB | 0.15 dB |
+| 3.5 ns, aid (chosen) | half the step | 0.26 dB | 0.00 dB | 0.0005 | 0.002 dB | 0.43 dB | 0.02 dB |
+| 3.5 ns, aid (chosen) | reltol 1e-5 | 0.21 dB | 0.00 dB | 0.0004 | 0.004 dB | 0.39 dB | 0.01 dB |
+| 3.5 ns, aid (chosen) | twice the length | 0.03 dB | 0.27 dB | 0.0004 | 0.048 dB | 0.54 dB | 0.20 dB |
+| | a tenth of the margin | 0.36 dB | 0.64 dB | 0.40 | 0.057 dB | | |
 
-The steps pass. The I/Q gain and phase errors of the samples move by at most 0.006% and 0.004
-degrees with them, against the 0.33% and 0.33 degrees that the image budget allows for one sigma.
+The rows take the 3-sigma figure of irr and lo_leakage, and every setting of the chosen 3.5 ns
+cases holds each row's figure within a tenth of its margin. With the chosen cases the four samples
+read 47.9 to 52.5 dBc of image rejection and 44.1 dBc at 3 sigma, and the nominal run 68.1 dBc. A
+single sample's figure moves by up to 0.54 dB, in samples whose image lies 20 to 25 dB below the
+row's limit, where a small change of the I/Q error is a large change in dB. pout_error moves by
+0.048 dB with twice the length. It comes from the long cases and the chaincw run, which have no
+aid, and is just inside its tenth.
 
-The length does not. With the short cases at 9 ns in place of 4.5 ns, the mixer's own gain error
-moves by +0.05% to +0.11% in every sample and in the nominal run, and its phase error by -0.03 to
--0.04 degrees. This is a slow settling that is common to all samples and not a mismatch effect,
-but it moves the 3-sigma image rejection of the four samples by 1.8 dB and the LO leakage by 1.1
-dB, and the pout_error figure by 0.056 dB, just inside its tenth. The 4.5 ns cases were the
-length before this change as well, so the earlier sign-off figures carry the same error. Finding
-the slow node and a length that settles it is still open.
+Without the aid, the short cases at 9 ns in place of 4.5 ns moved the mixer's own gain error by
++0.05% to +0.11% in every sample and in the nominal run. This is the start-up settling of ibdiv
+and the quad gates (see Start-up settling). With the aid, twice the length still moves the nominal
+run's mixer gain error by +0.03% at 4.5 ns and by +0.01% at 3.5 ns, so part of the drift is a
+settling that the aid does not reach. It is common to all samples and leaves the 3-sigma figures
+within their tenths.
 
 ## What the model leaves out
 
 - The DACs' clock-to-output delay. It turns the tone's line by a fraction of a degree and leaves
   its power alone.
-- Settling of the divider's bias beyond 8 ns (see Parameters).
+- The start-up settling of ibdiv and the quad gates beyond each run's length (see Start-up settling).
 - AM-PM and compression beyond the measured driver curve.
 - The mixer's own nonlinearity. C_I and C_Q come from steps as large as the tone's peak and are
   used at every level.
