@@ -86,12 +86,12 @@ layout:
 	$(MAGIC) layout/bbcore.tcl < /dev/null
 	test -s $(LAYOUT)
 
-core: layout
+core: extracted
 	signoff run signoff/bbcore.toml
 
 # Every elmtx bench simulates the drawn core as Magic extracts it, with each device's fingers merged
 extracted: layout
-	signoff extract signoff/bbcore.toml bbcore
+	signoff extract signoff/bbcore_magic.toml bbcore --out build/signoff/bbcore_magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/bbcore.spice build/bbcore/bbcore_merged.spice
 
 png: layout
