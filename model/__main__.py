@@ -36,10 +36,10 @@ def evaluate(context, parameters, responses, nominal):
     # The clocked baseband run checks the codes, the hold and the filters, and the CW run of the
     # whole chain checks the conversion and the driver that both tone powers share.
     codes_i, codes_q = tone_sequence(runs.TONE_LEAD_CODES)
-    current_i, current_q = runs.tone_currents(context, codes_i, codes_q)
+    (current_i, current_q), figures["cw_chain_dbm"] = runs.in_parallel(
+        lambda: runs.tone_currents(context, codes_i, codes_q), lambda: runs.chain_cw_dbm(context, *CW_CODES))
     figures.update(tone_agreement(chain, codes_i, codes_q, current_i, current_q, runs.TONE_LEAD_CODES))
     figures["cw_model_dbm"] = cw_pout_dbm(chain, *CW_CODES)
-    figures["cw_chain_dbm"] = runs.chain_cw_dbm(context, *CW_CODES)
     figures["cw_error_db"] = figures["cw_model_dbm"] - figures["cw_chain_dbm"]
     figures["pout_error_db"] = figures["tone_error_db"] + figures["cw_error_db"]
 

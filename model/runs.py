@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +31,10 @@ CODE_PERIOD = 1 / 32e6
 TONE_MAX_STEP = 1e-9
 TONE_LEAD_CODES = 2  # codes clocked ahead of the tone's period that is compared
 
+# A run starts its decks as separate ngspice processes, at most this many at a time, one thread
+# each. signoff reruns a planted fault's samples two at a time, and the cores left idle then take
+# the other decks of each sample.
+PROCESSES = 3
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|transient op|"
                      r"measure.*fail|fail.*measure|no such vector|not found|aborted)")
@@ -36,6 +42,16 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|transient op|"
 
 class RunError(RuntimeError):
     pass
+
+
+SLOTS = threading.BoundedSemaphore(PROCESSES)
+
+
+def in_parallel(*calls):
+    """Results of the given calls, made in threads whose ngspice processes share SLOTS."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 @dataclass
@@ -80,7 +96,8 @@ def simulate(context, name, label=None, **tokens):
     path = context.folder / f"{label}.sp"
     path.write_text(deck)
 
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
+    with SLOTS:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (context.folder / f"{label}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
@@ -173,18 +190,19 @@ def filter_responses(context, widths=MIRROR_WIDTHS):
 
 def mixer_lines(context, steps, run, label="mixer", aid=True):
     """Phasors of the carrier line at the driver input and the load, and the quad currents, for
-    each DC step at the diodes."""
+    each DC step at the diodes. Each case is a process of its own on the same netlist and seed, so
+    every case draws the same mismatch."""
     stop_s, periods, step_s = run
     step_s *= context.step_scale
-    lines = []
-    for index, step in enumerate(steps):
-        lines.append(f"let bbi_{index} = {max(step, 0) * 1e-6:g}")
-        lines.append(f"let bbq_{index} = {max(-step, 0) * 1e-6:g}")
-    figures = simulate(context, "mixer", label, STEPS="\n".join(lines), TSTOP=f"{stop_s:g}", PERIODS=periods,
-                       TSTEP=f"{step_s:g}", INDICES=" ".join(str(index) for index in range(len(steps))),
-                       AID=int(aid))
+
+    def case(index, step):
+        lines = [f"let bbi_{index} = {max(step, 0) * 1e-6:g}", f"let bbq_{index} = {max(-step, 0) * 1e-6:g}"]
+        return simulate(context, "mixer", f"{label}{index}", STEPS="\n".join(lines), TSTOP=f"{stop_s:g}",
+                        PERIODS=periods, TSTEP=f"{step_s:g}", INDICES=str(index), AID=int(aid))
+
+    printed = in_parallel(*(lambda index=index, step=step: case(index, step) for index, step in enumerate(steps)))
     cases = []
-    for index, step in enumerate(steps):
+    for index, (step, figures) in enumerate(zip(steps, printed)):
         keys = [f"{name}_{index}" for name in
                 ("in_re", "in_im", "out_re", "out_im", "idc", "qdc", "lo_pp", "lo_re", "lo_im")]
         absent = [key for key in keys if key not in figures]
@@ -331,20 +349,26 @@ def block_parameters(context, full):
     """full: the nominal run, with every code of the core and the driver's compression. A mismatch
     sample needs only the ratios (image and LO leakage): it takes each path's transfer as the line
     through three measured codes, and leaves the driver's gain flat."""
-    responses, noise = filter_responses(context, MIRROR_WIDTHS if full else MIRROR_WIDTHS[-1:])
     stop, periods, step = SAMPLE_RUN
-    cases = mixer_lines(context, SAMPLE_STEPS, (stop * context.length_scale, periods, step))
+    short = (stop * context.length_scale, periods, step)
     if full:
-        code_i, code_q = code_currents(context, [(code, code) for code in range(16)])
         stop, periods, step = DRIVER_RUN
-        driven = mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver", aid=False)
+        (responses, noise), codes, cases, driven = in_parallel(
+            lambda: filter_responses(context, MIRROR_WIDTHS),
+            lambda: code_currents(context, [(code, code) for code in range(16)]),
+            lambda: mixer_lines(context, SAMPLE_STEPS, short),
+            lambda: mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver", aid=False))
+        code_i, code_q = codes
         same_divider_state(cases + driven)
         amplitude, gain = driver_curve(driven)
         conversion_i, conversion_q, feedthrough = mixer_parameters(cases, driven[0])
         cases = cases + driven
     else:
-        code_i, code_q = code_currents(context, SAMPLE_CODE_PAIRS)
-        code_i, code_q = line_through(code_i, "i"), line_through(code_q, "q")
+        (responses, noise), codes, cases = in_parallel(
+            lambda: filter_responses(context, MIRROR_WIDTHS[-1:]),
+            lambda: code_currents(context, SAMPLE_CODE_PAIRS),
+            lambda: mixer_lines(context, SAMPLE_STEPS, short))
+        code_i, code_q = line_through(codes[0], "i"), line_through(codes[1], "q")
         same_divider_state(cases)
         amplitude, gain = np.array([0.0, 10.0]), np.array([1.0, 1.0], complex)
         conversion_i, conversion_q, feedthrough = mixer_parameters(cases)

@@ -219,6 +219,16 @@ because the gain beyond the curve is unknown.
 
 ## Run time and convergence
 
+Each run starts its decks as separate ngspice processes, at most three at a time, one thread
+each: the filter, the core's codes and every mixer case of a sample, and in the nominal run also the
+long mixer cases, the tone deck and chaincw. The mixer cases of one run share the netlist and the
+seed, so each draws the same mismatch as the others, and the figures are those of one process to
+the last digit (`signoff sim signoff/elmtx.toml model --corner tt --samples 2 -j 1` before and
+after the change: irr, lo_leakage and pout_error agree to six digits). At tt the nominal run and two
+samples took 2 min 45 s of wall time one deck at a time and 1 min 24 s now, for 5% more CPU time.
+signoff reruns a planted fault's samples two at a time, and the processes of each sample then use
+the cores that would be idle.
+
 The times and convergence runs in this section were made with the mixer deck of commit 05eec0a,
 which fed the divider and the driver from fixed 53 uA sources. The deck now takes both currents
 from the bias block, which sets them against a replica rppd. At tt that moves the divider current
