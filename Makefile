@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted core png logic flow model model-convergence model-settling model-slip datasheet convergence clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted merged-check core png logic flow model model-convergence model-settling model-slip datasheet convergence clean
 
 all: check
 
@@ -93,6 +93,11 @@ core: extracted
 extracted: layout
 	signoff extract signoff/bbcore_magic.toml bbcore --out build/signoff/bbcore_magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/bbcore.spice build/bbcore/bbcore_merged.spice
+
+# The core's DC error at tt on Magic's per-finger netlist and on the merged one, same seeds
+merged-check: extracted
+	signoff sim signoff/bbcore_magic.toml bbdc --corner tt -j 4 --out build/merged/magic
+	signoff sim signoff/bbcore.toml bbdc --corner tt -j 4 --out build/merged/merged
 
 png: layout
 	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png

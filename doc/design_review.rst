@@ -4,8 +4,10 @@ Design review of the elmtx plan
 The plan went through one design review before design work, which worked concrete cases through
 it, and the plan was fixed afterwards. A second set of cases came later from another reading of the
 plan and the specification. Each finding keeps the run that covers it. "Sign-off run" below means
-``signoff run signoff/elmtx.toml`` on the schematic netlists at the four corners (tt, ss_hot,
-ss_cold, ff_cold), and the figures are from that run unless another command is named.
+``signoff run signoff/elmtx.toml`` at the sign-off corners, and the figures are from that run unless
+another command is named. The rows below R12 were answered with five corners (tt, ss_hot,
+ss_hot_bcs, ss_cold, ff_cold) and the drawn core extracted in every bench; the earlier rows keep the
+four corners and the netlists of their own run.
 
 Findings of the first review
 ----------------------------
@@ -72,8 +74,8 @@ Findings of the first review
      - 3-sigma rows on long-tailed per-sample figures fail 32% of seed sets at the planned spreads
      - serious, irr and bb_dc_error
      - Budgets set on each row's own statistic
-     - bbdc (30 samples) and divphase (16 samples, 2 frequencies) at every corner, iqgain and mixmc in ``make mc``, irr (model)
-     - bb_dc_error within -1.55% / +1.50% at 3 sigma against 3% (ff_cold worst); div_phase within 0.82 degrees at 3 sigma against 2, sigma 0.24 to 0.26 degrees; I/Q gain sigma at most 0.23% (D4); irr not built (model)
+     - bbdc (30 samples) and divphase (16 samples, 2 frequencies) at the five sign-off corners, the core's own bbdc (30 samples) at tt, ss_hot, ss_cold and ff_cold, iqgain and mixmc in ``make mc``, irr (model, 16 samples at the five corners)
+     - First run, four corners on the schematic core: bb_dc_error within -1.55% / +1.50% at 3 sigma against 3% (ff_cold worst); div_phase within 0.82 degrees at 3 sigma against 2, sigma 0.24 to 0.26 degrees; I/Q gain sigma at most 0.23% (D4). The figures at five corners are under E3 and in the datasheet
    * - R10
      - A fault planted in the mirror moves nothing that the model sees
      - serious, faults
@@ -83,9 +85,9 @@ Findings of the first review
    * - R11
      - CPU budget summed wrong and left out faults and layout
      - minor, CI time
-     - Each bench states its minutes; chain time step set to 10 ps
-     - one sign-off run with its faults on 8 cores
-     - ``bash .ci/run`` in a fresh clone on 8 cores (commit 8b22fa4): 111 min wall. elmtx's spec group took 3650 s, with the chain at 2542 s (ss_hot) to 3275 s (ff_cold) a corner and the model bench's 64 samples at about 100 s each. The faults then took about 50 min, nearly all of it the irr fault's 64 model samples, which signoff reruns two at a time. CI is therefore far above the 30 min aim and near the 120 min that a landing allows. The chain's time-out went from 60 to 90 min after that run, because ff_cold came within 5 min of it
+     - Each bench states its minutes. The chain and gain benches run the trapezoidal rule at a set step and reltol, chosen by ``make convergence``; the drawn core is simulated with its fingers merged; the model's decks run as separate processes, three at a time, on shorter converged mixer cases (``make model-convergence``); the two sign-off configurations run side by side
+     - one sign-off run with its faults on 8 cores, in a fresh clone
+     - ``bash .ci/run`` in a fresh clone with an empty HOME on 8 cores (commit bac5d22): 21.9 min of wall time and 150 CPU minutes, against 30 min and 180. elmtx's spec group took 926 s, with the chain at 9 to 11 min a corner under the full load, and its faults 359 s, of which the irr fault's 80 model samples took 11 min of run time. bbcore's sign-off ran beside it in 19 min of run time. The bench table is in CI time of the chain and gain benches. The first run on the extracted core took 111 min (commit 8b22fa4)
    * - R12
      - LO leakage referred to full scale instead of the filtered tone
      - minor, lo_leakage
@@ -175,6 +177,53 @@ and waveforms of the quad common source at ss_hot). Each finding has its run bel
      - ``make crossings`` runs bbdc, divstart, divphase, drvcw and gain at four crossings (slow and cold at 1.26 V, fast and hot at 1.14 V, and the passives crossed against the transistors)
      - ``make crossings``, results in Crossings
      - Every block works at every crossing. The top gain step fails at ff, -40 C, 1.26 V with high R and C (0.08 dB against its nominal 2 dB), because the quads reach triode under the top setting's load drop. Not mended, listed
+
+Findings of the review of the extracted sign-off
+------------------------------------------------
+
+The signed-off chain was read again as at a design review, with short CW, divider and model runs.
+Each finding has its run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Result
+   * - E1
+     - Slow transistors at 85 C and 1.14 V with low R and C: rppd 18% lower lowers the mixer's 185 ohm load and the divider's swing, and the chain read -2.92 dBm, 0.08 dB from the limit. The sign-off corners paired slow transistors with high R and C only
+     - serious, pout
+     - ss_hot_bcs is a sign-off corner. poutcw split the loss about equally between the mixer load and the divider swing. The bias block now sets the divider current, and half of the driver current, from the reference diode's VGS across a replica rppd, so the divider's swing holds and the driver's gain makes up the mixer load where rppd is low (Output power at slow transistors with low R and C, second recorded attempt)
+     - chain and gain at the five corners in the sign-off run; poutcw, biasop and biaskick at the five corners
+     - In the sign-off run of ``bash .ci/run`` (commit bac5d22, extracted core): pout -2.01 dBm at ss_hot_bcs (was -2.92), -2.29 at ss_hot, -0.80 at tt, -0.10 at ss_cold and 0.17 at ff_cold, so at least 0.71 dB of margin at every corner. The 1 dB aim is still missed at ss_hot (listed). cim3 47.2 to 56.2 dBc, ssb 40.8 to 48.6 dBc, pdc 22.84 mW at tt, gain span 26.80 to 28.29 dB with step error at most 0.47 dB. At ss_hot_bcs the driver pair is 0.025 V under its Vdsat at the output trough (listed with D3)
+   * - E2
+     - Each latch's clock device is driven single-ended, so LO skew moves the slave's clock against the master's: 2 degrees of skew gives -0.65 degrees of I/Q phase at tt
+     - serious, margin
+     - Not mended. It comes with the divider's next rework
+     - divphase with skew and amplitude imbalance, not yet built
+     - Open, listed in signoff/pending with its figure
+   * - E3
+     - bbdc divided by an ideal 1.2 mA, where the full scale at the quads is 1.11 to 1.17 mA, and the row ran at tt only
+     - moderate, bb_dc_error
+     - bbdc takes each path's full scale from its own codes 14 and 1 in the same run (15/13 of half their difference) and prints the smaller as full_scale_ma. The rows run at their locked corners, the chain's at five and the core's own at four, with the drawn core's fingers merged as multi-finger devices (make extracted)
+     - bbdc, 30 samples at each corner, in both sign-off runs
+     - Full scale at the quads 1.06 to 1.27 mA over the samples (mean 1.09 mA at ss_cold to 1.24 mA at ff_cold). bb_dc_error at 3 sigma -1.84% / +2.12% (ff_cold worst, tt -1.50% / +1.74%) against 3%, and the core's own row reads the same at its four corners, since both runs simulate the same merged netlist with the same seeds. The merged netlist against Magic's per-finger one at tt (``make merged-check``, 30 samples each): sigma of the larger path 0.541% against 0.486%, and 3 sigma -1.50% / +1.74% against -1.41% / +1.51%. The two draw their mismatch in another order, and the difference lies within the spread of a 30-sample sigma (about 13%)
+   * - M1
+     - model_agreement compared CW power at static codes with a CW chain run, so the fitted filter, the code hold and the code table never entered it; a filter pole slipped by a factor of 2 left it unchanged
+     - serious, model_agreement
+     - The figure is now the sum of a tone term and a CW term. The tone deck clocks both DACs through the code table into bbcore, and the model's envelope of the same codes, through its hold and fitted filters, is held against it; the CW term holds the conversion and the driver against a whole-chain run (Error-and-noise model, Agreement with the transistors)
+     - the model bench at the five corners; ``make model-slip`` (the planted tests/faults/model_pole_slip.patch on a copy); the pytest cases on the slip
+     - model_agreement -0.62 dB (ss_cold) to -0.15 dB (ff_cold) at the five corners in the sign-off run. With the poles at half their frequency, ``make model-slip`` reads tone_error_db -1.42 dB and pout_error_db -1.77 dB at tt, and the row fails. A pole at twice its frequency moves the tone only 0.3 to 0.7 dB, because the filter costs the tone only 0.65 dB at tt, which the model notes state
+   * - M2
+     - A waveform or AC file cut at a line end was read without error
+     - moderate, model input
+     - Every AC, noise and tone file that the model reads is checked for the point count and the first and last abscissa that its deck asked for
+     - tests/cases/ac_cut_at_line_end.txt in the pytest cases (``make test``)
+     - The cut file (11 of 17 points) fails the read, and a mismatch in any file stops the bench with a non-zero exit
 
 Runs not done
 -------------

@@ -24,41 +24,42 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Wanted sideband above image, whole chain, typical corner | at least 28 | 48.79 | 48.79 | 48.79 | dBc | met | extracted layout |
-| Wanted sideband above image, whole chain, every corner | at least 28 | 40.9 | 48.79 | 48.79 | dBc | met | extracted layout |
-| Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.367 | -0.8076 | 0.1912 | dBm | met | extracted layout |
-| Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.77 | 51.51 | 53.63 | dBc | met | extracted layout |
-| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 31.58 | 34.53 to 65.13 | 65.14 | dBc | met | model |
-| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.615 | -1.615 to 1.507 | 1.507 | % | met | extracted layout |
-| Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.763 | -0.7245 to 0.7154 | 0.811 | deg | met | schematic |
+| Wanted sideband above image, whole chain, typical corner | at least 28 | 47.69 | 47.69 | 47.69 | dBc | met | extracted layout |
+| Wanted sideband above image, whole chain, every corner | at least 28 | 40.8 | 47.69 | 48.62 | dBc | met | extracted layout |
+| Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.29 | -0.8032 | 0.1735 | dBm | met | extracted layout |
+| Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.23 | 52.3 | 56.18 | dBc | met | extracted layout |
+| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 32.88 | 36.3 to 67.21 | 72.47 | dBc | met | model |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | extracted layout |
+| Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.7909 | -0.6215 to 0.7033 | 0.892 | deg | met | schematic |
 | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | extracted layout |
-| Gain table span, lowest to highest setting | at least 24 | 26.84 | 27.76 | 28.31 | dB | met | extracted layout |
-| Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.826 | 1.903 | 2.067 | dB | met | extracted layout |
-| Largest step error against the gain table's nominal step | at most 1 | 0.1726 | 0.1726 | 0.4659 | dB | met | extracted layout |
-| Supply power at the top gain setting during the tone | at most 24 | 22.65 | 22.65 | 22.65 | mW | met | extracted layout |
+| Gain table span, lowest to highest setting | at least 24 | 26.8 | 27.71 | 28.29 | dB | met | extracted layout |
+| Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.805 | 1.877 | 2.115 | dB | met | extracted layout |
+| Largest step error against the gain table's nominal step | at most 1 | 0.1812 | 0.1812 | 0.4669 | dB | met | extracted layout |
+| Supply power at the top gain setting during the tone | at most 24 | 22.84 | 22.84 | 22.84 | mW | met | extracted layout |
 | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | schematic |
-| Model against transistors, CW output power at the top gain setting | -1 to 1 | -0.4319 | -0.3786 | -0.2423 | dB | met | model |
-| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 20.59 | 23.6 to 68.52 | 69.03 | dBc | missed (stretch) | model |
-| O-QPSK EVM at the worst corner (model) | at most 10 | 5.44 | 5.706 | 5.989 | % | met (stretch) | model |
+| Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.6228 | -0.3589 | -0.1521 | dB | met | model |
+| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 24.39 | 26.64 to 63.06 | 66.04 | dBc | missed (stretch) | model |
+| O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.972 | % | met (stretch) | model |
 | Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | RTL |
 | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | routed layout |
 | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | routed layout |
 | Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | routed layout |
-| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -2.091 | -1.615 to 1.507 | 1.94 | % | met | extracted layout |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | extracted layout |
 
 <!-- end of results -->
 
 The table is written by `make datasheet` from the last runs of `signoff run signoff/elmtx.toml` and
 `signoff run signoff/bbcore.toml`, and doc/datasheet.md holds the same table with the run, the
 corners, the gain table at each corner, the mismatch samples and the area. The elmtx rows run at
-tt, ss_hot, ss_cold and ff_cold, and the drawn core's own row at tt, ss_hot and ff_cold. bbcore is
+tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold, and the drawn core's own row at tt, ss_hot, ss_cold and
+ff_cold. bbcore is
 the extracted layout in every elmtx bench that holds it, and the other blocks are schematics with
 estimated wire loads. For that reason signoff labels every elmtx row "on the schematic", and the
 Source column says which netlist each figure comes from.
 
-Output power holds at every corner, but with less than the 1 dB of margin that we aim for at
-ss_hot. The gain table's top step fails at one crossing outside the sign-off corners (fast
+Output power holds at every corner with at least 0.71 dB of margin, but with less than the 1 dB
+that we aim for at ss_hot and ss_hot_bcs. The gain table's top step fails at one crossing outside the sign-off corners (fast
 transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at
 the output trough (Driver design runs). The model's LO leakage before trim misses the stretch
 row's 27 dBc at 3 sigma, because the DACs' and mirrors' DC offsets set it, and the start-up trim
@@ -72,9 +73,12 @@ make typ
 make check
 ```
 
-`make typ` runs the main job, the whole chain at tt. `make check` runs the Python tests, draws the
-core and runs the whole sign-off (`signoff run` on signoff/elmtx.toml and signoff/bbcore.toml, about 111 minutes on 8 cores). Both
-first install the Python packages of requirements.txt (`make deps`). The rest must already be on
+`make typ` runs the main job, the whole chain at tt. `make check` runs the Python tests, draws and
+extracts the core and runs the whole sign-off, `signoff run` on signoff/elmtx.toml and
+signoff/bbcore.toml side by side. `bash .ci/run` in a fresh clone with an empty HOME (commit
+bac5d22) took 21.9 minutes of wall time and 150 CPU minutes on 8 cores, against the aim of 30
+minutes and the budget of 180 CPU minutes (doc/ci_time.md). Both targets first install the Python
+packages of requirements.txt (`make deps`). The rest must already be on
 the machine:
 
 - the `signoff` sign-off tool, which the project needs for every check
@@ -110,7 +114,9 @@ are in doc/core_layout.md.
 | bias | design/bias.spice | VDD VSS IREF VBP IBDIV IBDRV |
 | elmtx | design/elmtx.spice | VDD VSS IREF CK DI3..DI0 DQ3..DQ0 LOP LON MW2..MW0 RL1 RL0 DT1 DT0 RFP RFN |
 
-The bench supplies a 50 uA reference into IREF. The driver's load inductors are lumped L with series
+The bench supplies a 50 uA reference into IREF. The bias block copies it into the DACs, and
+sets the divider's current and half of the driver's from the reference diode's VGS across a replica
+rppd, so the divider's swing and the output power hold when the PDK's rppd is low. The driver's load inductors are lumped L with series
 R for a Q of 10, because the PDK has no inductor model; every other element inside the IP is a kit
 device. The balun (bench/balun.spice) is a lumped lattice with Q = 10 inductors and is part of the
 benches, not of the IP.
@@ -143,14 +149,16 @@ side, and every bench with div2 starts it with a 2 uA, 200 ps kick into one mast
 The model bench is a command, `python3 -m model`. It runs the decks of model/decks through the
 netlists that signoff gives it (the DACs, bbcore with its mirrors, the divider, the mixer and the
 driver) and feeds what they print to the Python error-and-noise model in model/ (doc/model.md).
-Each mismatch sample runs the core, filter and mixer decks. The nominal run at each corner also
-measures the driver's compression and runs the whole chain for 16 ns with static codes, and its
-CW output power is the one that the model must match within 1 dB. The logic's benches are
+Each mismatch sample runs the core, filter and mixer decks as separate ngspice processes. The
+nominal run at each corner also measures the driver's compression, clocks the code table through
+the DACs and bbcore (the tone deck), and runs the whole chain for 8 ns with static codes. The
+model's tone output power, through its fitted filters and the code hold, must match these
+transistor runs within 1 dB. The logic's benches are
 commands too: `logic` runs txctl's self-checking testbench and reset test in Icarus, and `flow`
 takes txctl through the PDK's stock OpenROAD flow and times it at the slow and fast Liberty
 corners (doc/txctl.md).
 
-bench/crossings.toml adds four crossings of the supply, temperature and passive corners to the
+bench/crossings.toml adds three crossings of the supply, temperature and passive corners to the
 sign-off corners, and `make crossings` runs each block's shortest bench there (doc/crossings.md).
 tools/codetable.py searches the joint code table (bench/codetable.csv) and writes its sources
 (bench/codes.spice). tools/spectrum.py reads the waveform that the chain and bbline benches write
@@ -160,7 +168,10 @@ and prints the line levels.
 
 `make corners` runs the chain and gain benches at every corner, `make mc` the mismatch benches,
 `make runs` the design runs, `make crossings` the crossings and `make core` the drawn core's
-sign-off. `make model` runs the model bench at tt, `make logic` the gain-control logic's
+sign-off. `make extracted` draws the core and writes the netlist that every elmtx bench simulates,
+Magic's extraction with each device's fingers merged (layout/merge_fingers.py). `make convergence`
+runs the chain and gain benches against half their time step and a ten times tighter reltol, and
+`make model-convergence` does the same for the model bench (doc/ci_time.md, doc/model.md). `make model` runs the model bench at tt, `make logic` the gain-control logic's
 testbenches and `make flow` its OpenROAD flow. `make datasheet` writes doc/datasheet.md, its
 pictures and the results table above from the sign-off runs in build/signoff (`make datasheet
 SIGNOFF_BUILD=DIR` reads them from DIR).

@@ -126,3 +126,35 @@ sharpens the LO edges or raises the tank's Q should still be followed by `make c
 signoff/elmtx.toml gives the chain 25 min and the gain bench 8 min a run. That is more than three
 times the slowest chosen run here, so it holds with eight runs sharing the machine in CI, and it
 still covers the tight-reltol runs of `make convergence`.
+
+## Whole sign-off
+
+`bash .ci/run` in a fresh clone with an empty HOME (commit bac5d22, 8 cores) took 21.9 min of wall
+time and 150 CPU minutes (148.6 user and 1.2 system, from `time`), against the aim of 30 min and
+the budget of 180 CPU minutes. Both configurations ended SIGNOFF PASS. elmtx's spec group took
+926 s and its faults 359 s, and bbcore's sign-off ran beside it. The run time of each bench, from
+`../shared/tools/bench-times` on that clone's build/signoff, is wall time a run with every core
+busy, so it is a little above the CPU time:
+
+| Configuration | Bench | Runs | Run time | Longest run |
+|---|---|---|---|---|
+| elmtx | chain | 5 | 53.4 min | 652 s |
+| elmtx | model | 85 | 31.6 min | 59 s |
+| elmtx | divphase | 160 | 13.7 min | 6 s |
+| elmtx | gain | 5 | 10.5 min | 131 s |
+| elmtx | bbdc | 150 | 9.3 min | 8 s |
+| elmtx | flow, divstart, logic | 7 | 2.0 min | 62 s |
+| elmtx | fault div2_q_route_load (irr, model) | 80 | 11.5 min | 11 s |
+| elmtx | fault div2_slave_on_master_phase (divstart) | 5 | 0.9 min | 11 s |
+| elmtx | fault txctl_swapped_entries (logic) | 1 | under 0.1 min | |
+| bbcore | bbdc, drc, lvs, fault | 123 | 18.9 min | 32 s |
+
+The chain sets the spec group's length (9 to 11 min a corner under this load, against 5 to 7 min
+alone), and the irr fault's model samples, which signoff reruns two at a time, set the fault
+group's. Each model sample starts its decks as separate processes, three at a time, so the fault
+group fills the cores that the two reruns leave idle (Error-and-noise model, Run time and
+convergence). A model sample still takes 20 to 24 s of CPU against the 15 s of the plan's budget
+table, which stays listed.
+
+The same 150 CPU minutes are about 75 min of wall time on a machine with 2 cores, inside
+the 120 min that a landing allows.

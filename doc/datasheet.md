@@ -47,10 +47,11 @@ The sign-off corners of signoff/elmtx.toml:
 |---|---|---|---|---|---|
 | tt | tt | 1.2 | 27 | typical | typical |
 | ss_hot | ss | 1.14 | 85 | wcs | wcs |
+| ss_hot_bcs | ss | 1.14 | 85 | bcs | bcs |
 | ss_cold | ss | 1.14 | -40 | wcs | wcs |
 | ff_cold | ff | 1.26 | -40 | bcs | bcs |
 
-The drawn core alone is signed off at tt, ss_hot, ff_cold (signoff/bbcore.toml). Mismatch rows run fixed-seed samples at the corners that the row names, or at tt.
+The drawn core alone is signed off at tt, ss_hot, ss_cold, ff_cold (signoff/bbcore.toml). Mismatch rows run fixed-seed samples at the corners that the row names, or at tt.
 
 ## Results
 
@@ -58,28 +59,28 @@ The figures come from `signoff run signoff/elmtx.toml` (verdict PASS) and `signo
 
 | Row | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| `ssb_typ` | Wanted sideband above image, whole chain, typical corner | at least 28 | 48.79 | 48.79 | 48.79 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `ssb` | Wanted sideband above image, whole chain, every corner | at least 28 | 40.9 | 48.79 | 48.79 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `pout` | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.367 | -0.8076 | 0.1912 | dBm | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `cim3` | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.77 | 51.51 | 53.63 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 31.58 | 34.53 to 65.13 | 65.14 | dBc | met | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
-| `bb_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.615 | -1.615 to 1.507 | 1.507 | % | met | bbdc, 30 samples, `signoff run signoff/elmtx.toml` | extracted layout |
-| `div_phase` | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.763 | -0.7245 to 0.7154 | 0.811 | deg | met | divphase, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
+| `ssb_typ` | Wanted sideband above image, whole chain, typical corner | at least 28 | 47.69 | 47.69 | 47.69 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `ssb` | Wanted sideband above image, whole chain, every corner | at least 28 | 40.8 | 47.69 | 48.62 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `pout` | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.29 | -0.8032 | 0.1735 | dBm | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `cim3` | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.23 | 52.3 | 56.18 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 32.88 | 36.3 to 67.21 | 72.47 | dBc | met | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `bb_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | bbdc, 30 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `div_phase` | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.7909 | -0.6215 to 0.7033 | 0.892 | deg | met | divphase, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
 | `gain_settings` | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_span` | Gain table span, lowest to highest setting | at least 24 | 26.84 | 27.76 | 28.31 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_monotonic` | Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.826 | 1.903 | 2.067 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_step_error` | Largest step error against the gain table's nominal step | at most 1 | 0.1726 | 0.1726 | 0.4659 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `pdc` | Supply power at the top gain setting during the tone | at most 24 | 22.65 | 22.65 | 22.65 | mW | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_span` | Gain table span, lowest to highest setting | at least 24 | 26.8 | 27.71 | 28.29 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_monotonic` | Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.805 | 1.877 | 2.115 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_step_error` | Largest step error against the gain table's nominal step | at most 1 | 0.1812 | 0.1812 | 0.4669 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `pdc` | Supply power at the top gain setting during the tone | at most 24 | 22.84 | 22.84 | 22.84 | mW | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `div_start` | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | divstart, `signoff run signoff/elmtx.toml` | schematic |
-| `model_agreement` | Model against transistors, CW output power at the top gain setting | -1 to 1 | -0.4319 | -0.3786 | -0.2423 | dB | met | model, `signoff run signoff/elmtx.toml` | model |
-| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 20.59 | 23.6 to 68.52 | 69.03 | dBc | missed (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
-| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 | 5.44 | 5.706 | 5.989 | % | met (stretch) | model, `signoff run signoff/elmtx.toml` | model |
+| `model_agreement` | Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.6228 | -0.3589 | -0.1521 | dB | met | model, `signoff run signoff/elmtx.toml` | model |
+| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 24.39 | 26.64 to 63.06 | 66.04 | dBc | missed (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.972 | % | met (stretch) | model, `signoff run signoff/elmtx.toml` | model |
 | `logic_bench` | Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
 | `logic_reset` | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
 | `flow_setup_slack` | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
 | `flow_hold_slack` | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
 | `flow_violations` | Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
-| `core_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -2.091 | -1.615 to 1.507 | 1.94 | % | met | bbdc, 30 samples, `signoff run signoff/bbcore.toml` | extracted layout |
+| `core_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | bbdc, 30 samples, `signoff run signoff/bbcore.toml` | extracted layout |
 
 Notes on the table:
 
@@ -89,34 +90,34 @@ Notes on the table:
 
 ## Gain table
 
-Each setting is run as a CW carrier at constant code (gain bench). The table gives the output level against the top setting, whose own level at the balun output is -7.65 dBV at tt, -8.82 dBV at ss_hot, -7.07 dBV at ss_cold, -6.85 dBV at ff_cold.
+Each setting is run as a CW carrier at constant code (gain bench). The table gives the output level against the top setting, whose own level at the balun output is -7.75 dBV at tt, -8.88 dBV at ss_hot, -8.64 dBV at ss_hot_bcs, -7.07 dBV at ss_cold, -6.95 dBV at ff_cold.
 
-| Setting | MW[2:0] | RL[1:0] | DT[1:0] | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 000 | 11 | 01 | -27.5 | -27.76 | -26.84 | -27.43 | -28.31 |
-| 1 | 000 | 11 | 11 | -24 | -24.16 | -23.51 | -24.02 | -24.62 |
-| 2 | 000 | 10 | 11 | -21 | -21.16 | -20.59 | -21.07 | -21.54 |
-| 3 | 000 | 01 | 11 | -18 | -18.09 | -17.71 | -18.14 | -18.27 |
-| 4 | 000 | 00 | 11 | -15 | -15.04 | -15.04 | -15.37 | -14.81 |
-| 5 | 001 | 01 | 11 | -12.5 | -12.46 | -12.15 | -12.54 | -12.62 |
-| 6 | 001 | 00 | 11 | -9.5 | -9.44 | -9.49 | -9.80 | -9.19 |
-| 7 | 011 | 01 | 11 | -7 | -6.98 | -6.76 | -7.11 | -7.11 |
-| 8 | 011 | 00 | 11 | -4 | -4.08 | -4.20 | -4.47 | -3.83 |
-| 9 | 111 | 01 | 11 | -2 | -1.90 | -1.84 | -2.07 | -2.00 |
-| 10 | 111 | 00 | 11 | 0 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Setting | MW[2:0] | RL[1:0] | DT[1:0] | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_hot_bcs (dB) | ss_cold (dB) | ff_cold (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 000 | 11 | 01 | -27.5 | -27.71 | -26.80 | -27.77 | -27.36 | -28.29 |
+| 1 | 000 | 11 | 11 | -24 | -24.12 | -23.47 | -24.53 | -23.96 | -24.60 |
+| 2 | 000 | 10 | 11 | -21 | -21.12 | -20.56 | -21.56 | -21.02 | -21.52 |
+| 3 | 000 | 01 | 11 | -18 | -18.05 | -17.69 | -18.51 | -18.09 | -18.26 |
+| 4 | 000 | 00 | 11 | -15 | -15.02 | -15.03 | -15.49 | -15.34 | -14.81 |
+| 5 | 001 | 01 | 11 | -12.5 | -12.42 | -12.12 | -12.92 | -12.50 | -12.61 |
+| 6 | 001 | 00 | 11 | -9.5 | -9.42 | -9.48 | -9.92 | -9.77 | -9.19 |
+| 7 | 011 | 01 | 11 | -7 | -6.95 | -6.73 | -7.49 | -7.07 | -7.10 |
+| 8 | 011 | 00 | 11 | -4 | -4.06 | -4.18 | -4.58 | -4.44 | -3.83 |
+| 9 | 111 | 01 | 11 | -2 | -1.88 | -1.81 | -2.47 | -2.02 | -2.00 |
+| 10 | 111 | 00 | 11 | 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
-| Step | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_cold (dB) | ff_cold (dB) |
-|---|---|---|---|---|---|
-| 0 to 1 | 3.5 | 3.60 | 3.34 | 3.42 | 3.69 |
-| 1 to 2 | 3 | 3.00 | 2.92 | 2.94 | 3.08 |
-| 2 to 3 | 3 | 3.07 | 2.88 | 2.94 | 3.27 |
-| 3 to 4 | 3 | 3.05 | 2.68 | 2.77 | 3.47 |
-| 4 to 5 | 2.5 | 2.58 | 2.89 | 2.83 | 2.19 |
-| 5 to 6 | 3 | 3.02 | 2.66 | 2.74 | 3.43 |
-| 6 to 7 | 2.5 | 2.46 | 2.73 | 2.69 | 2.08 |
-| 7 to 8 | 3 | 2.90 | 2.56 | 2.64 | 3.28 |
-| 8 to 9 | 2 | 2.17 | 2.36 | 2.40 | 1.83 |
-| 9 to 10 | 2 | 1.90 | 1.84 | 2.07 | 2.00 |
+| Step | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_hot_bcs (dB) | ss_cold (dB) | ff_cold (dB) |
+|---|---|---|---|---|---|---|
+| 0 to 1 | 3.5 | 3.60 | 3.33 | 3.24 | 3.41 | 3.70 |
+| 1 to 2 | 3 | 3.00 | 2.91 | 2.97 | 2.94 | 3.08 |
+| 2 to 3 | 3 | 3.06 | 2.87 | 3.05 | 2.93 | 3.26 |
+| 3 to 4 | 3 | 3.03 | 2.66 | 3.02 | 2.75 | 3.45 |
+| 4 to 5 | 2.5 | 2.60 | 2.91 | 2.57 | 2.84 | 2.20 |
+| 5 to 6 | 3 | 3.01 | 2.64 | 3.00 | 2.72 | 3.42 |
+| 6 to 7 | 2.5 | 2.47 | 2.75 | 2.43 | 2.71 | 2.09 |
+| 7 to 8 | 3 | 2.89 | 2.55 | 2.91 | 2.63 | 3.27 |
+| 8 to 9 | 2 | 2.18 | 2.38 | 2.12 | 2.42 | 1.83 |
+| 9 to 10 | 2 | 1.88 | 1.81 | 2.47 | 2.02 | 2.00 |
 
 ![Gain against setting at every corner](gain_by_corner.png)
 
@@ -142,31 +143,35 @@ The model bench printed at tt (elmtx/spec/model/tt/command.log):
 
 | Figure | Value |
 |---|---|
-| pout_dbm | -1.402 |
-| lo_leakage_dbc | 57.68 |
-| cim3_dbc | 55.07 |
-| tone_ua | 983 |
+| pout_dbm | -1.491 |
+| lo_leakage_dbc | 57.53 |
+| cim3_dbc | 55.03 |
+| tone_ua | 985.4 |
 | tone_image_dbc | 48.05 |
-| irr_dbc | 71.54 |
-| iq_gain_error_pct | -0.03931 |
-| iq_phase_error_deg | 0.02035 |
-| mixer_gain_error_pct | -0.05067 |
-| mixer_phase_error_deg | 0.01015 |
+| irr_dbc | 67.97 |
+| iq_gain_error_pct | -0.06105 |
+| iq_phase_error_deg | 0.0295 |
+| mixer_gain_error_pct | -0.07228 |
+| mixer_phase_error_deg | 0.01922 |
 | fit_poles | 2 |
-| cw_model_dbm | -1.081 |
-| cw_chain_dbm | -0.7028 |
-| pout_error_db | -0.3786 |
-| filter_loss_w0_db | 0.0541 |
-| filter_loss_w1_db | 0.1017 |
-| filter_loss_w3_db | 0.2352 |
-| filter_loss_w7_db | 0.6515 |
-| evm_pct | 5.706 |
-| evm_signal_pct | 5.706 |
-| evm_noise_pct | 0.00972 |
-| noise_i_pa_rthz | 70.03 |
-| noise_q_pa_rthz | 70.03 |
+| cw_chain_dbm | -0.8181 |
+| tone_model_dbm | -1.49 |
+| tone_transistor_dbm | -1.502 |
+| tone_error_db | 0.01253 |
+| cw_model_dbm | -1.19 |
+| cw_error_db | -0.3715 |
+| pout_error_db | -0.3589 |
+| filter_loss_w0_db | 0.05313 |
+| filter_loss_w1_db | 0.09951 |
+| filter_loss_w3_db | 0.2289 |
+| filter_loss_w7_db | 0.6306 |
+| evm_pct | 5.688 |
+| evm_signal_pct | 5.688 |
+| evm_noise_pct | 0.009722 |
+| noise_i_pa_rthz | 70.04 |
+| noise_q_pa_rthz | 70.04 |
 
-Without mismatch, the chain bench puts the LO line 48.27 to 67.47 dBc below the wanted line over 4 corners. This is no figure of the lo_leakage row, which needs the model's mismatch samples.
+Without mismatch, the chain bench puts the LO line 55.83 to 76.89 dBc below the wanted line over 5 corners. This is no figure of the lo_leakage row, which needs the model's mismatch samples.
 
 ## Layout and area
 
