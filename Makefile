@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted merged-check core png logic flow model model-convergence model-settling model-slip datasheet convergence clean
+.PHONY: all deps check test signoff typ corners mc runs crossings codes gainbench layout extracted merged-check core png logic flow lotrim trim model model-convergence model-settling model-slip datasheet convergence clean
 
 all: check
 
@@ -102,12 +102,24 @@ merged-check: extracted
 png: layout
 	klayout -zz -r layout/bbcore_png.py -rd gds=$(LAYOUT) -rd png=doc/bbcore_layout.png
 
-# GAIN CONTROL LOGIC
+# GAIN CONTROL AND TRIM LOGIC
 logic:
 	$(SIM) logic --corner tt
 
+lotrim:
+	$(SIM) lotrim --corner tt
+
 flow:
 	$(SIM) flow --corner tt
+
+# START-UP TRIM AND STANDBY
+# The trim's block and search benches at tt with four mismatch samples, the decision pair at its
+# two corners and the standby current at both of its rows' corners.
+trim: extracted
+	$(SIM) trimdac trimnoise comparator cmpload trimsearch --corner tt --samples 4 -j 4 --out build/trim/blocks
+	$(SIM) trimpair --corner ss_hot,ff_cold --samples 0 -j 2 --out build/trim/pair
+	$(SIM) standby --corner tt --samples 0 --out build/trim/standby_tt
+	$(SIM) standby --corner ff_cold --at temp=85 --samples 0 --out build/trim/standby_hot
 
 # CONVERGENCE
 # The chain and the gain bench at their own step and tolerance, at half the step and at a ten times

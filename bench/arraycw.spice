@@ -54,13 +54,13 @@ RDT0 high dt0 1k
 * The top level is written out here so that a zero-volt source can read the I plus array's drain
 * current and an extra capacitor can sit on each quad common source.
 .ic v(xdaci.xf3.sa)=0 v(xdaci.xf2.sa)=0 v(xdaci.xf1.sa)=0 v(xdaci.xf0.sa)={vdd} v(xdacq.xf3.sa)=0 v(xdacq.xf2.sa)={vdd} v(xdacq.xf1.sa)={vdd} v(xdacq.xf0.sa)={vdd}
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 XDACI vdd 0 ck di3 di2 di1 di0 vbp iip iin dac4
 XDACQ vdd 0 ck dq3 dq2 dq1 dq0 vbp iqp iqn dac4
 XCORE vdd 0 iip iin iqp iqn arrayip oin oqp oqn mw2 mw1 mw0 bbcore
 VARRAY oip arrayip 0
 XDIV vdd 0 lop lon ibdiv loip loin loqp loqn div2
-XMIX vdd 0 oip oin oqp oqn loip loin loqp loqn rl1 rl0 mop mon mixer
+XMIX vdd 0 oip oin oqp oqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 XDRV vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver
 XBALUN rfp rfn out balun
 RLOAD out 0 100

@@ -4,7 +4,7 @@ bbac: small-signal response of the baseband mirrors at the top gain setting
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 XLDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 XLDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 
@@ -50,7 +50,7 @@ RLOQN lo loqn 50
 VRL rl 0 0
 RRL1 rl rl1 1k
 RRL0 rl rl0 1k
-XMIX vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 mop mon mixer
+XMIX vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 
 .control
 save i(vsip) i(vsqp)

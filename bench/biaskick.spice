@@ -8,7 +8,7 @@ RREF vdd iref 1meg
 
 * LOADS
 * copies of the divider's bias diode and the driver's reference unit
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 XDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=16u l=0.26u ng=8
 XDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=7.5u l=0.3u ng=1
 

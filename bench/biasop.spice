@@ -11,7 +11,7 @@ RREF vdd iref 1meg
 * LOADS
 * The divider with its LO inputs terminated and the driver at its top tail level, its inputs held
 * by the mixer's base load. Zero-volt sources read each bias current.
-XBIAS vdd 0 iref vbp ibdiv_out ibdrv_out bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv_out ibdrv_out bias
 VDIV ibdiv_out ibdiv 0
 VDRV ibdrv_out ibdrv 0
 RLOP lop 0 50

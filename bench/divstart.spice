@@ -8,7 +8,7 @@ divstart: LO divider start-up from its operating point
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 XLDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 
 * LO frequency in GHz, read by the control block
@@ -29,7 +29,7 @@ IOQP oqp 0 0.8m
 IOQN oqn 0 0.8m
 
 Xdut vdd 0 lop lon ibdiv loip loin loqp loqn div2
-Xmix vdd 0 oip oin oqp oqn loip loin loqp loqn vdd vdd mop mon mixer
+Xmix vdd 0 oip oin oqp oqn loip loin loqp loqn vdd vdd vdd 0 0 0 0 0 mop mon mixer
 
 * START-UP KICK
 * 2 uA for 200 ps into one master output tips the symmetric latch pair off its balanced

@@ -4,7 +4,7 @@ iqgain: baseband I/Q gain error at the transconductor output, two DACs and the c
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 XLDIV ibdiv ibdiv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 XLDRV ibdrv ibdrv 0 0 sg13_lv_nmos w=10u l=2u ng=5
 
@@ -59,7 +59,7 @@ RLOQN lo loqn 50
 VRL rl 0 0
 RRL1 rl rl1 1k
 RRL0 rl rl0 1k
-XMIX vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 mop mon mixer
+XMIX vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 
 .control
 save i(vsip) i(vsin) i(vsqp) i(vsqn)

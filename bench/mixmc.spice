@@ -55,7 +55,7 @@ VSIN qin oin 0
 VSQP qqp oqp 0
 VSQN qqn oqn 0
 Xdiv vdd 0 lop lon ibdiv loip loin loqp loqn div2
-Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 mop mon mixer
+Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 
 * START-UP KICK
 * 2 uA for 200 ps into one master output tips the symmetric latch pair off its balanced

@@ -29,6 +29,13 @@ VLON lonraw 0 SIN(0 0.632 {flo} 0 0 180)
 RLOP lopraw lop 50
 RLON lonraw lon 50
 
+* ENABLES ON, TRIM AT REST
+* The trim pins sit at 0, so the trim codes are 0 and the comparator is off.
+VON onraw 0 {vdd}
+RON onraw on 1k
+VREST restraw 0 0
+RREST restraw rest 1k
+
 * TOP GAIN SETTING
 RMW2 high mw2 1k
 RMW1 high mw1 1k
@@ -42,7 +49,8 @@ RDT0 high dt0 1k
 * that the first clock edge loads.
 .ic v(xdut.xdaci.xf3.sa)=0 v(xdut.xdaci.xf2.sa)=0 v(xdut.xdaci.xf1.sa)=0 v(xdut.xdaci.xf0.sa)={vdd} v(xdut.xdacq.xf3.sa)=0 v(xdut.xdacq.xf2.sa)={vdd} v(xdut.xdacq.xf1.sa)={vdd} v(xdut.xdacq.xf0.sa)={vdd}
 IKICK 0 xdut.xdiv.mp PULSE(0 2u 0 10p 10p 200p 1) $ start-up kick, off the divider's balanced point
-XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn elmtx
+XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn
++ on on rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest cmp elmtx
 XBALUN rfp rfn out balun
 RLOAD out 0 100
 

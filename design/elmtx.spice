@@ -1,19 +1,26 @@
 * elmtx transmit chain, top level
 .subckt elmtx VDD VSS IREF CK DI3 DI2 DI1 DI0 DQ3 DQ2 DQ1 DQ0 LOP LON MW2 MW1 MW0 RL1 RL0 DT1 DT0 RFP RFN
++ EN LOEN TRIM HIP HIN HQP HQN AZ LATCH TI5 TI4 TI3 TI2 TI1 TI0 TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 CMP
 
 * BIAS
-XBIAS VDD VSS IREF VBP IBDIV IBDRV bias
+XBIAS VDD VSS IREF EN LOEN VBP IBDIV IBDRV bias
 
 * BASEBAND
-XDACI VDD VSS CK DI3 DI2 DI1 DI0 VBP IIP IIN dac4
-XDACQ VDD VSS CK DQ3 DQ2 DQ1 DQ0 VBP IQP IQN dac4
+XCKG VDD VSS CK EN CKG ckgate
+XDACI VDD VSS CKG DI3 DI2 DI1 DI0 VBP IIP IIN dac4
+XDACQ VDD VSS CKG DQ3 DQ2 DQ1 DQ0 VBP IQP IQN dac4
 XCORE VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN MW2 MW1 MW0 bbcore
+
+* LO-LEAKAGE TRIM
+XTRI VDD VSS VBP EN TI5 TI4 TI3 TI2 TI1 TI0 IIP IIN trimdac
+XTRQ VDD VSS VBP EN TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 IQP IQN trimdac
+XCMP VDD VSS VBP MOP MON TRIM AZ LATCH CMP comparator
 
 * LO
 XDIV VDD VSS LOP LON IBDIV LOIP LOIN LOQP LOQN div2
 
 * RF
-XMIX VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 MOP MON mixer
+XMIX VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 EN TRIM HIP HIN HQP HQN MOP MON mixer
 XDRV VDD VSS MOP MON IBDRV DT1 DT0 RFP RFN driver
 
 * WIRING

@@ -1,17 +1,47 @@
+.subckt mixer_hold VDD VSS HOLD TRIM TRIMB VLOB BIAS
+* pin buffer, so the node goes fully to a rail
+XI1N HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI1P HOLDB HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XI2N LEVEL HOLDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI2P LEVEL HOLDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* operation: VLOB, near VDD, so the PMOS side carries it
+XTON BIAS TRIMB VLOB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTOP BIAS TRIM VLOB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* trim mode: the held level
+XTHN BIAS TRIM LEVEL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTHP BIAS TRIMB LEVEL VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends mixer_hold
+
 * I/Q double-balanced mixer on one switched load
-.subckt mixer VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 MOP MON
+.subckt mixer VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 EN TRIM HIP HIN HQP HQN MOP MON
 
 * QUAD GATE BIAS
 * 25 uA divider holds the switch gates at 0.95 VDD. Higher keeps more of the array's vds but puts
 * the switches deeper into triode at the output trough, about 0.2 dB of output at ss_hot for 0.03 VDD.
-XRBT VDD VLOB VSS rhigh w=1u l=1.6u b=0 $ about 2.5 kOhm
+* The divider is switched off in standby. Its switch drops under 2 mV, 0.15% of VLOB.
+XPBS BTOP ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XRBT BTOP VLOB VSS rhigh w=1u l=1.6u b=0 $ about 2.5 kOhm
 XRBB VLOB VSS VSS rhigh w=1u l=30u b=0 $ about 45 kOhm
 XCB VLOB VSS cap_cmim w=30u l=30u $ 1.35 pF holds VLOB against the LO kick-back
 * 20 kOhm gate feeds, 12 ns with the coupling caps, far below the LO
-XRGIP VLOB GIP VSS rppd w=0.5u l=38u b=0
-XRGIN VLOB GIN VSS rppd w=0.5u l=38u b=0
-XRGQP VLOB GQP VSS rppd w=0.5u l=38u b=0
-XRGQN VLOB GQN VSS rppd w=0.5u l=38u b=0
+XRGIP BIP GIP VSS rppd w=0.5u l=38u b=0
+XRGIN BIN GIN VSS rppd w=0.5u l=38u b=0
+XRGQP BQP GQP VSS rppd w=0.5u l=38u b=0
+XRGQN BQN GQN VSS rppd w=0.5u l=38u b=0
+
+* TRIM HOLD
+* Each gate feed has its own bias node. In operation it takes VLOB; in trim mode it is driven to VDD
+* or VSS from its hold pin, so the quads sit in static commutation with the LO stopped. Minimum-size
+* gates, because the nodes carry only the feeds' settling current; the switches sit behind the
+* 20 kOhm feeds, off the LO path.
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XTRN TRIMB TRIM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTRP TRIMB TRIM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHIP VDD VSS HIP TRIM TRIMB VLOB BIP mixer_hold
+XHIN VDD VSS HIN TRIM TRIMB VLOB BIN mixer_hold
+XHQP VDD VSS HQP TRIM TRIMB VLOB BQP mixer_hold
+XHQN VDD VSS HQN TRIM TRIMB VLOB BQN mixer_hold
 
 * LO COUPLING
 * 0.6 pF against about 80 fF of gates, so about 12% of the swing is lost

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-DESIGN = "ihp-sg13g2/txctl/base"
+DESIGN = "ihp-sg13g2/elmtx_ctl/base"
 
 
 def fail(message):

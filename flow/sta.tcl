@@ -1,8 +1,8 @@
-read_liberty $env(TXCTL_LIB)
-read_verilog $env(TXCTL_RESULTS)/6_final.v
-link_design txctl
-read_sdc $env(TXCTL_RESULTS)/6_final.sdc
-read_spef $env(TXCTL_RESULTS)/6_final.spef
+read_liberty $env(LOGIC_LIB)
+read_verilog $env(LOGIC_RESULTS)/6_final.v
+link_design elmtx_ctl
+read_sdc $env(LOGIC_RESULTS)/6_final.sdc
+read_spef $env(LOGIC_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

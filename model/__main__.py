@@ -6,16 +6,36 @@ import numpy as np
 from model import runs
 from model.chain import Chain, cw_pout_dbm, imbalance, irr_textbook_db, tone_agreement, tone_figures, tone_sequence
 from model.oqpsk import evm_pct
+from model.parameters import ModelError
+from model.trim import UNITS, Trim, trim_figures
 from model.waveform import BadWaveform
 
 CW_CODES = (14, 7)
+SAMPLE_FIGURES = (
+    "irr_dbc", "lo_leakage_dbc", "tone_image_dbc", "iq_gain_error_pct", "iq_phase_error_deg",
+    "mixer_gain_error_pct", "mixer_phase_error_deg", "tone_ua",
+    "lo_leakage_trimmed_dbc", "trim_code_i", "trim_code_q", "evm_untrimmed_pct", "evm_trimmed_pct",
+    "trim_lsb_i_ua", "trim_lsb_q_ua", "trim_code0_step_i_lsb", "trim_code0_step_q_lsb",
+    "trim_offset_i_lsb", "trim_offset_q_lsb", "trim_left_i_lsb", "trim_left_q_lsb",
+    "trim_residual_i_mv", "trim_residual_q_mv", "trim_load_ohm",
+    *(f"lo_leakage{kind}_w{UNITS[width]}_dbc" for kind in ("", "_trimmed") for width in runs.MIRROR_WIDTHS))
 
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def evaluate(context, parameters, responses, nominal):
+def chosen(figures, names):
+    """The named figures, each of which must be there and be a number."""
+    missing = [name for name in names if name not in figures or np.isnan(figures[name])]
+    if missing:
+        raise ModelError("no figure for " + ", ".join(missing))
+    return {name: figures[name] for name in names}
+
+
+def evaluate(context, parameters, responses, readings, nominal):
+    trim = Trim(readings, full=nominal)
+    parameters = trim.parameters(parameters, responses, runs.TOP_WIDTH)
     chain = Chain(parameters)
     figures = tone_figures(chain)
     figures["tone_image_dbc"] = figures.pop("irr_dbc")
@@ -27,10 +47,9 @@ def evaluate(context, parameters, responses, nominal):
     figures["mixer_gain_error_pct"] = 100 * (abs(ratio) - 1)
     figures["mixer_phase_error_deg"] = np.degrees(np.angle(ratio)) - 90
     figures["fit_poles"] = len(chain.filter_i.poles)
+    figures.update(trim_figures(trim, chain, responses, None if nominal else context.sample))
     if not nominal:
-        return {name: figures[name] for name in
-                ("irr_dbc", "lo_leakage_dbc", "tone_image_dbc", "iq_gain_error_pct", "iq_phase_error_deg",
-                 "mixer_gain_error_pct", "mixer_phase_error_deg", "tone_ua")}
+        return chosen(figures, SAMPLE_FIGURES)
 
     # TONE AGAINST THE TRANSISTORS
     # The clocked baseband run checks the codes, the hold and the filters, and the CW run of the
@@ -68,8 +87,8 @@ def main():
                 report(name, value)
             return 0
         nominal = context.sample is None
-        parameters, responses, cases = runs.block_parameters(context, full=nominal)
-        figures = evaluate(context, parameters, responses, nominal)
+        parameters, responses, cases, readings = runs.block_parameters(context, full=nominal)
+        figures = evaluate(context, parameters, responses, readings, nominal)
     except (runs.RunError, BadWaveform, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

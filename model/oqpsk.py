@@ -75,13 +75,18 @@ def fitted_error(measured, reference):
     return np.sqrt(np.sum(np.abs(error) ** 2) / np.sum(np.abs(reference) ** 2)), gain
 
 
-def evm_pct(source):
-    """EVM of the chain for the O-QPSK frame, with the noise estimate added in rms."""
+def frame_envelope(source):
+    chip_values = chips()
+    return as_chain(source).envelope(*codes(chip_values))
+
+
+def evm_pct(source, envelope=None):
+    """EVM of the chain for the O-QPSK frame, with the noise estimate added in rms. envelope is the
+    frame's envelope through this chain where it has been computed already."""
     chain = as_chain(source)
     parameters = chain.parameters
     chip_values = chips()
-    codes_i, codes_q = codes(chip_values)
-    envelope = chain.envelope(codes_i, codes_q)
+    envelope = frame_envelope(chain) if envelope is None else envelope
 
     # Delay search
     # The delay is taken in whole envelope steps of 1 ns over one chip, the best fit kept.

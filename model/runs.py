@@ -14,7 +14,8 @@ from model.waveform import BadWaveform, Sweep, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
-MIRROR_WIDTHS = (0, 1, 3, 7)
+MIRROR_WIDTHS = (0, 1, 3, 7)  # MW2..MW0 for 1, 2, 4 and 8 units
+TOP_WIDTH = 7
 NOISE_BAND_HZ = (100e3, 3e6)
 AC_SWEEP = Sweep.decade(20, 10e3, 100e6)
 NOISE_SWEEP = Sweep.decade(10, 100e3, 10e6)
@@ -26,7 +27,13 @@ DRIVER_STEPS = [TONE_STEP_UA, 1.2 * TONE_STEP_UA]
 DRIVER_RUN = (8e-9, 8, 4e-12)  # stop, periods in the window, largest step
 SAMPLE_RUN = (3.5e-9, 2, 3e-12)
 SETTLING_ENDS = (1e-9, 2e-9, 4.5e-9, 9e-9, 18e-9, 30e-9)  # ends of the averaged LO output periods
-SAMPLE_CODE_PAIRS = [(1, 14), (7, 8), (14, 1)]
+SAMPLE_CODE_PAIRS = [(1, 14), (14, 1), (8, 7), (7, 8)]
+# Every width is read at the two codes of the 7/8 pattern.
+WIDTH_CODE_PAIRS = [(8, 7), (7, 8)]
+# The trim DACs' transfer is read with both paths at one word, at the codes of the 7/8 pattern:
+# words 0 and 31 (sign 0), then 63 (sign 1, magnitude 31).
+TRIM_PAIR = (7, 8)
+TRIM_WORDS = (31, 63)
 CODE_PERIOD = 1 / 32e6
 TONE_MAX_STEP = 1e-9
 TONE_LEAD_CODES = 2  # codes clocked ahead of the tone's period that is compared
@@ -131,34 +138,105 @@ def window_mean(time, values, start, stop):
     return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-# CORE: DC TRANSFER PER CODE
+# CORE: DC TRANSFER PER CODE, TRIM WORD AND WIDTH
 
-def code_currents(context, pairs):
-    """Quad currents of each path at the given (I, Q) code pairs; a code left out stays NaN."""
-    sources, steps = [], []
+@dataclass(frozen=True)
+class CorePoint:
+    code_i: int
+    code_q: int
+    trim_i: int = 0  # 6-bit trim word, T5 the sign
+    trim_q: int = 0
+    width: int = TOP_WIDTH  # mirror width pins MW2..MW0 as a number
+
+
+def core_plan(top_pairs, widths):
+    """Steps of the core run as (code_i, code_q, trim word, widths): an operating point at the top
+    width for each code pair, a sweep over the widths from the top down at the two codes of the 7/8
+    pattern, and the trim DACs' words at the pattern's codes."""
+    sweep = tuple(sorted(widths, reverse=True))
+    if sweep[0] != TOP_WIDTH:
+        raise RunError("the core run's width sweep must hold the top width")
+    steps = [(code_i, code_q, 0, (TOP_WIDTH,)) for code_i, code_q in top_pairs if (code_i, code_q) not in WIDTH_CODE_PAIRS]
+    steps += [(code_i, code_q, 0, sweep) for code_i, code_q in WIDTH_CODE_PAIRS]
+    steps += [(*TRIM_PAIR, word, (TOP_WIDTH,)) for word in TRIM_WORDS]
+    return steps
+
+
+def core_points(steps):
+    return [CorePoint(code_i, code_q, word, word, width) for code_i, code_q, word, widths in steps for width in widths]
+
+
+def core_sources(sweep):
+    """Sources behind resistors for the DAC data pins, the slave latch nodes and the trim bits, all
+    set with alter, and the mirror width pins that follow seq."""
+    lines = []
     for path in ("i", "q"):
         for bit in range(4):
-            sources += [f"VD{path.upper()}{bit} d{path}{bit}r 0 0", f"RD{path.upper()}{bit} d{path}{bit}r d{path}{bit} 50"]
+            lines += [f"VD{path.upper()}{bit} d{path}{bit}r 0 0", f"RD{path.upper()}{bit} d{path}{bit}r d{path}{bit} 50"]
             for node in ("sa", "sb"):
                 name = f"{path}{bit}{node}"
-                sources += [f"VF{name.upper()} f{name} 0 0", f"RF{name.upper()} f{name} xdac{path}.xf{bit}.{node} 100"]
-    for index, codes in enumerate(pairs):
-        for path, code in zip(("i", "q"), codes):
+                lines += [f"VF{name.upper()} f{name} 0 0", f"RF{name.upper()} f{name} xdac{path}.xf{bit}.{node} 100"]
+        for bit in range(6):
+            lines += [f"VT{path.upper()}{bit} t{path}{bit}r 0 0", f"RT{path.upper()}{bit} t{path}{bit}r t{path}{bit} 1k"]
+    widths = []
+    for bit in range(3):
+        levels = ", ".join(f"{index}, {(width >> bit) & 1}" for index, width in enumerate(sweep))
+        widths += [f"BMW{bit} mw{bit}r 0 V = {{vdd}} * pwl(v(seq), {levels})", f"RMW{bit} mw{bit}r mw{bit} 1k"]
+    return "\n".join(lines), "\n".join(widths)
+
+
+def core_script(steps, vdd):
+    lines, index = [], 0
+    for code_i, code_q, word, widths in steps:
+        for path, code in (("i", code_i), ("q", code_q)):
             for bit in range(4):
                 level = (code >> bit) & 1
-                steps += [f"alter vd{path}{bit} dc = {level * context.vdd:g}",
-                          f"alter vf{path}{bit}sa dc = {(1 - level) * context.vdd:g}",
-                          f"alter vf{path}{bit}sb dc = {level * context.vdd:g}"]
-        steps += ["op", f"let current_i_{index} = i(vsip) - i(vsin)", f"let current_q_{index} = i(vsqp) - i(vsqn)",
-                  f"print current_i_{index} current_q_{index}"]
-    figures = simulate(context, "core", BITS="\n".join(sources), PAIRS="\n".join(steps))
+                lines += [f"alter vd{path}{bit} dc = {level * vdd:g}",
+                          f"alter vf{path}{bit}sa dc = {(1 - level) * vdd:g}",
+                          f"alter vf{path}{bit}sb dc = {level * vdd:g}"]
+            lines += [f"alter vt{path}{bit} dc = {((word >> bit) & 1) * vdd:g}" for bit in range(6)]
+        lines.append("op" if len(widths) == 1 else f"dc vseq 0 {len(widths) - 1} 1")
+        lines += ["let current_i = i(vsip) - i(vsin)", "let current_q = i(vsqp) - i(vsqn)",
+                  "let common = i(vsip) + i(vsin) + i(vsqp) + i(vsqn)", "let drop = 2 * vdd_now - v(mop) - v(mon)"]
+        for offset in range(len(widths)):
+            names = [f"{name}_{index}" for name in CORE_READINGS]
+            item = "" if len(widths) == 1 else f"[{offset}]"
+            lines += [f"let {name}_{index} = {name}{item}" for name in CORE_READINGS]
+            lines.append("print " + " ".join(names))
+            index += 1
+    return "\n".join(lines)
+
+
+CORE_READINGS = ("current_i", "current_q", "common", "drop")
+
+
+def core_readings(printed, points):
+    """What the core run printed for each point: both quad currents, the sum of the four quad
+    currents and the drop across the two mixer loads."""
+    readings = {}
+    for index, point in enumerate(points):
+        names = [f"{name}_{index}" for name in CORE_READINGS]
+        absent = [name for name in names if name not in printed]
+        if absent:
+            raise RunError("the core run printed no " + ", ".join(absent))
+        readings[point] = {name: printed[f"{name}_{index}"] for name in CORE_READINGS}
+    return readings
+
+
+def core_run(context, steps):
+    sources, widths = core_sources(max((widths for *_, widths in steps), key=len))
+    printed = simulate(context, "core", SOURCES=sources, WIDTHS=widths, POINTS=core_script(steps, context.vdd))
+    return core_readings(printed, core_points(steps))
+
+
+def code_currents(readings, width=TOP_WIDTH):
+    """Quad currents of each path at every code read at one width with the trims at word 0; a code
+    left out stays NaN."""
     currents = {"i": np.full(16, np.nan), "q": np.full(16, np.nan)}
-    for index, codes in enumerate(pairs):
-        for path, code in zip(("i", "q"), codes):
-            name = f"current_{path}_{index}"
-            if name not in figures:
-                raise RunError(f"the core run printed no {name}")
-            currents[path][code] = figures[name]
+    for point, reading in readings.items():
+        if point.width == width and point.trim_i == 0 and point.trim_q == 0:
+            currents["i"][point.code_i] = reading["current_i"]
+            currents["q"][point.code_q] = reading["current_q"]
     return currents["i"], currents["q"]
 
 
@@ -347,37 +425,37 @@ def latch_states(code_i, code_q, vdd, prefix="xdut."):
 
 def block_parameters(context, full):
     """full: the nominal run, with every code of the core and the driver's compression. A mismatch
-    sample needs only the ratios (image and LO leakage): it takes each path's transfer as the line
-    through three measured codes, and leaves the driver's gain flat."""
+    sample takes each path's transfer as the line through four measured codes, and leaves the
+    driver's gain flat. Both read the trim DACs and the other mirror widths in the same core run."""
     stop, periods, step = SAMPLE_RUN
     short = (stop * context.length_scale, periods, step)
     if full:
         stop, periods, step = DRIVER_RUN
-        (responses, noise), codes, cases, driven = in_parallel(
+        steps = core_plan([(code, code) for code in range(16)], MIRROR_WIDTHS)
+        (responses, noise), readings, cases, driven = in_parallel(
             lambda: filter_responses(context, MIRROR_WIDTHS),
-            lambda: code_currents(context, [(code, code) for code in range(16)]),
+            lambda: core_run(context, steps),
             lambda: mixer_lines(context, SAMPLE_STEPS, short),
             lambda: mixer_lines(context, DRIVER_STEPS, (stop * context.length_scale, periods, step), "driver", aid=False))
-        code_i, code_q = codes
         same_divider_state(cases + driven)
         amplitude, gain = driver_curve(driven)
         conversion_i, conversion_q, feedthrough = mixer_parameters(cases, driven[0])
         cases = cases + driven
     else:
-        (responses, noise), codes, cases = in_parallel(
-            lambda: filter_responses(context, MIRROR_WIDTHS[-1:]),
-            lambda: code_currents(context, SAMPLE_CODE_PAIRS),
+        steps = core_plan(SAMPLE_CODE_PAIRS, MIRROR_WIDTHS)
+        (responses, noise), readings, cases = in_parallel(
+            lambda: filter_responses(context, MIRROR_WIDTHS),
+            lambda: core_run(context, steps),
             lambda: mixer_lines(context, SAMPLE_STEPS, short))
-        code_i, code_q = line_through(codes[0], "i"), line_through(codes[1], "q")
         same_divider_state(cases)
         amplitude, gain = np.array([0.0, 10.0]), np.array([1.0, 1.0], complex)
         conversion_i, conversion_q, feedthrough = mixer_parameters(cases)
-    frequency, filter_i, filter_q = responses[max(MIRROR_WIDTHS)]
+    frequency, filter_i, filter_q = responses[TOP_WIDTH]
     parameters = BlockParameters(
         corner=context.corner,
-        code_current_i=code_i, code_current_q=code_q,
+        code_current_i=np.full(16, np.nan), code_current_q=np.full(16, np.nan),
         filter_frequency=frequency, filter_i=filter_i, filter_q=filter_q,
         conversion_i=conversion_i, conversion_q=conversion_q, feedthrough=feedthrough,
         driver_input_v=amplitude, driver_gain=gain,
         noise_i=noise["i"], noise_q=noise["q"])
-    return parameters, responses, cases
+    return parameters, responses, cases, readings

@@ -451,3 +451,174 @@ def test_spectrum_from_an_envelope(tmp_path):
     assert envelope.line(FBB) == pytest.approx(envelope.line(FBB, envelope.output))
     plot_spectrum(tmp_path / "spectrum.png", envelope)
     assert (tmp_path / "spectrum.png").stat().st_size > 5000
+
+
+# START-UP TRIM
+def trim_failures(search):
+    """Known answers of the trim's SAR with a comparator without residual, in LSB. Each word is T5
+    (the sign, 1 for the N side) above the magnitude T4..T0."""
+    from model.trim import level
+
+    failures = []
+    for offset, word in ((5.3, 32 + 5), (-5.3, 5), (0.2, 32), (-0.7, 0), (40.0, 63), (-40.0, 31), (31.3, 63), (-31.6, 31)):
+        found = search(offset, 1.0)
+        if found != word:
+            failures.append(f"offset {offset}: word {found}, not {word}")
+    for offset in np.linspace(-31.4, 31.4, 629):
+        left = offset + level(search(offset, 1.0))
+        if not -0.5 <= left <= 0.5:
+            failures.append(f"offset {offset:.2f}: {left:.2f} LSB left")
+    return failures
+
+
+def test_trim_search_known_answers():
+    from model.trim import level, search
+
+    assert trim_failures(search) == []
+    # 5.3 LSB takes sign 1 and magnitude 5, whose level of 5.5 LSB leaves 0.2 LSB
+    assert level(search(5.3, 1.0)) == -5.5
+    assert search(5.3e-6, 1e-6) == search(5.3, 1.0)
+
+
+def test_trim_search_with_the_sign_swapped_fails():
+    from model.trim import search
+
+    def swapped(offset, lsb):
+        return search(-offset, lsb)
+
+    def kept_on_the_other_decision(offset, lsb):
+        word = search(offset, lsb)
+        return word ^ 31
+
+    assert trim_failures(swapped)
+    assert trim_failures(kept_on_the_other_decision)
+
+
+def test_trim_levels_have_no_zero():
+    from model.trim import level
+
+    assert [level(word) for word in (0, 1, 31, 32, 33, 63)] == [0.5, 1.5, 31.5, -0.5, -1.5, -31.5]
+    with pytest.raises(ModelError):
+        level(64)
+
+
+def test_comparator_residual_is_repeatable():
+    from model.trim import RESIDUAL_SIGMA_V, comparator_residual
+
+    assert comparator_residual(7, "i") == comparator_residual(7, "i")
+    assert comparator_residual(7, "i") != comparator_residual(7, "q")
+    assert comparator_residual(7, "i") != comparator_residual(8, "i")
+    draws = np.array([comparator_residual(seed, "q") for seed in range(1, 2001)])
+    assert np.std(draws) == pytest.approx(RESIDUAL_SIGMA_V, rel=0.06)
+    with pytest.raises(ModelError):
+        comparator_residual(None, "i")
+
+
+def test_comparator_residual_moves_the_decision():
+    from model.trim import search
+
+    # 5.3 LSB with 0.9 LSB against it tests as 4.4 LSB, so the search keeps 4
+    assert search(5.3, 1.0, residual=-0.9) == 32 + 4
+
+
+UNITS_OF = {0: 1, 1: 2, 3: 4, 7: 8}
+
+
+def core_run_readings(offsets, lsb=3e-6, code_step=150e-6, half_lsb=True, drop=None):
+    """Readings of an ideal core run: each width is width/8 of the top one, with its own offset a
+    path, and the trim DAC has the half LSB or a zero code."""
+    from model.runs import MIRROR_WIDTHS, SAMPLE_CODE_PAIRS, core_plan, core_points
+    from model.trim import level
+
+    readings = {}
+    for point in core_points(core_plan(SAMPLE_CODE_PAIRS, MIRROR_WIDTHS)):
+        ratio = UNITS_OF[point.width] / 8
+        reading = {}
+        for path in ("i", "q"):
+            code, word = getattr(point, f"code_{path}"), getattr(point, f"trim_{path}")
+            trim = level(word) if half_lsb else (word % 32) * (-1 if word >= 32 else 1)
+            reading[f"current_{path}"] = ratio * (code_step * (code - 7.5) + trim * lsb) + offsets[point.width, path]
+        reading["common"] = 4e-3 * ratio
+        reading["drop"] = 185.0 * reading["common"] if drop is None else drop
+        readings[point] = reading
+    return readings
+
+
+@pytest.mark.parametrize("half_lsb", [True, False])
+def test_trim_reads_the_core_run(half_lsb):
+    from model.trim import Trim
+
+    offsets = {(width, path): (1 if path == "i" else -1) * 1e-6 * (2.3 + width) for width in (0, 1, 3, 7) for path in "iq"}
+    trim = Trim(core_run_readings(offsets, half_lsb=half_lsb), full=False)
+    assert trim.load == pytest.approx(185.0)
+    for path in "iq":
+        assert trim.dacs[path].lsb == pytest.approx(3e-6)
+        assert trim.dacs[path].code0_step == pytest.approx(1.0 if half_lsb else 0.0, abs=1e-9)
+        for width in (0, 1, 3, 7):
+            ratio = UNITS_OF[width] / 8
+            assert trim.ratios[width, path] == pytest.approx(ratio)
+            assert trim.offsets[width, path] == pytest.approx(offsets[width, path], abs=1e-12)
+            expected = ratio * 150e-6 * (np.arange(16) - 7.5) + offsets[width, path]
+            assert trim.currents[width, path] == pytest.approx(expected, abs=1e-12)
+    # 9.3 uA against 3 uA an LSB: I takes sign 1 and magnitude 3, Q sign 0 and magnitude 3
+    words, residuals = trim.words(None)
+    assert words == {"i": 32 + 3, "q": 3}
+    assert residuals == {"i": 0.0, "q": 0.0}
+
+
+def test_trim_refuses_a_reversed_dac():
+    from model.trim import Trim
+
+    offsets = {(width, path): 0.0 for width in (0, 1, 3, 7) for path in "iq"}
+    with pytest.raises(ModelError, match="sign convention"):
+        Trim(core_run_readings(offsets, lsb=-3e-6), full=False)
+
+
+def test_trim_needs_its_readings():
+    from model.runs import CorePoint, RunError, core_readings
+    from model.trim import Trim
+
+    offsets = {(width, path): 0.0 for width in (0, 1, 3, 7) for path in "iq"}
+    readings = core_run_readings(offsets)
+    del readings[CorePoint(7, 8, 63, 63)]
+    with pytest.raises(ModelError, match="trim word 63"):
+        Trim(readings, full=False)
+    with pytest.raises(ModelError, match="load"):
+        Trim(core_run_readings(offsets, drop=0.0), full=False)
+    points = [CorePoint(1, 14), CorePoint(7, 8)]
+    printed = {"current_i_0": 1.0, "current_q_0": 1.0, "common_0": 1.0, "drop_0": 1.0,
+               "current_i_1": 1.0, "current_q_1": 1.0, "common_1": 1.0}
+    with pytest.raises(RunError, match="drop_1"):
+        core_readings(printed, points)
+
+
+def test_sample_without_a_trim_figure_fails():
+    from model.__main__ import SAMPLE_FIGURES, chosen
+
+    figures = {name: 1.0 for name in SAMPLE_FIGURES}
+    assert chosen(figures, SAMPLE_FIGURES) == figures
+    for name in ("lo_leakage_trimmed_dbc", "trim_code_q", "evm_trimmed_pct", "lo_leakage_trimmed_w1_dbc"):
+        missing = {key: value for key, value in figures.items() if key != name}
+        with pytest.raises(ModelError, match=name):
+            chosen(missing, SAMPLE_FIGURES)
+        with pytest.raises(ModelError, match=name):
+            chosen({**figures, name: float("nan")}, SAMPLE_FIGURES)
+
+
+def test_trimmed_leak_of_an_ideal_chain():
+    from model.trim import Trim, trim_figures
+
+    # 20 uA of I offset at every width and no feedthrough: the trim leaves less than an LSB
+    offsets = {(width, path): (20e-6 if path == "i" else 0.0) * UNITS_OF[width] / 8 for width in (0, 1, 3, 7)
+               for path in "iq"}
+    trim = Trim(core_run_readings(offsets), full=False)
+    responses = {width: (FREQUENCY, np.ones(len(FREQUENCY)), np.ones(len(FREQUENCY))) for width in (0, 1, 3, 7)}
+    parameters = trim.parameters(ideal_parameters(), responses, 7)
+    figures = trim_figures(trim, Chain(parameters), responses, seed=3)
+    assert figures["trim_code_i"] == 32 + 6
+    assert figures["lo_leakage_trimmed_dbc"] > figures["lo_leakage_w8_dbc"] + 15
+    for units in (1, 2, 4, 8):
+        # offsets and trim scale alike here, so every width keeps the top width's leak
+        assert figures[f"lo_leakage_w{units}_dbc"] == pytest.approx(figures["lo_leakage_w8_dbc"], abs=0.01)
+        assert figures[f"lo_leakage_trimmed_w{units}_dbc"] == pytest.approx(figures["lo_leakage_trimmed_w8_dbc"], abs=0.01)
+    assert figures["evm_trimmed_pct"] < figures["evm_untrimmed_pct"]

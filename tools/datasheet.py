@@ -9,8 +9,11 @@ import os
 import re
 import shutil
 import sys
+
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/elmtx.toml", "signoff/bbcore.toml")
@@ -35,6 +38,18 @@ PINS = {
     "DT": ("input", "driver tail level, 3 in every setting but the lowest"),
     "RFP": ("output", "2.4 GHz output, positive side, cascode drain with its load inductor to VDD"),
     "RFN": ("output", "2.4 GHz output, negative side, to the balun and 100 ohm"),
+    "EN": ("input", "1 to operate, 0 for standby: the clock is stopped inside, the reference path opened and every block off"),
+    "LOEN": ("input", "1 runs the divider and the driver; lotrim holds it low through the trim and in standby"),
+    "TRIM": ("input", "1 for trim mode: the quad gate bias nodes follow HIP to HQN and the trim comparator is on"),
+    "HIP": ("input", "trim mode: I quad gate bias, positive LO side, 1 for VDD and 0 for VSS"),
+    "HIN": ("input", "trim mode: I quad gate bias, negative LO side"),
+    "HQP": ("input", "trim mode: Q quad gate bias, positive LO side"),
+    "HQN": ("input", "trim mode: Q quad gate bias, negative LO side"),
+    "AZ": ("input", "trim comparator zeroing, high through chop state A; its fall samples state A"),
+    "LATCH": ("input", "trim comparator decision on the rising edge, at the end of chop state B"),
+    "TI": ("input", "I trim code, sign (TI5, 1 for the N side) and magnitude m, (m + 1/2) LSB of about 0.4 uA"),
+    "TQ": ("input", "Q trim code, as TI"),
+    "CMP": ("output", "trim comparator, 1 when the tested path is short of current on its P side; 0 when TRIM is low"),
 }
 
 # AREA ESTIMATES
@@ -45,6 +60,9 @@ ESTIMATES = [
     ("mixer", 12000, "nine capacitors of 20 to 30 um a side (5,200 um2), eight quad devices and the load legs with their switches"),
     ("dac4, two", 5000, "19 current-source units of 6u/3u and four latches in each DAC"),
     ("bias", 1000, "five mirror devices of 10 to 30 um width"),
+    ("trimdac, two", 3000, "31.5 fingers of 1u/14u and the steering switches in each trim DAC"),
+    ("comparator", 16000, "two 68 um sampling capacitors (9,250 um2), six smaller ones and four amplifier stages"),
+    ("ckgate", 50, "a NAND gate and an inverter"),
     ("wiring between blocks", 50000, "about a fifth of the sum, for the LO, baseband and RF routes and the supply grid"),
 ]
 
@@ -447,6 +465,26 @@ def plot_histogram(samples, bounds, limits, label, path):
     save_plot(pyplot, figure, path)
 
 
+def plot_trim(before, after, limit, path):
+    """Each model sample's LO leakage before and after the start-up trim, one colour a corner."""
+    pyplot, figure, axes = start_plot()
+    for corner in after:
+        axes.plot(before[corner], after[corner], "o", markersize=4, label=f"{corner}, {len(after[corner])} samples")
+    axes.axhline(limit, color="tab:red", linewidth=1.5)
+    low = min(min(values) for values in before.values())
+    high = max(max(values) for values in after.values())
+    axes.plot([low, high], [low, high], color="tab:gray", linestyle=":", linewidth=1)
+    axes.set_xlabel("LO leakage before trim (dBc)")
+    axes.set_ylabel("LO leakage after trim (dBc)")
+    axes.legend(loc="lower right")
+    save_plot(pyplot, figure, path)
+
+
+def three_sigma_low(values):
+    values = np.asarray(values, dtype=float)
+    return float(np.mean(values) - 3 * np.std(values, ddof=1))
+
+
 def log_name(bench):
     """A deck's run writes run.log, a command bench's run command.log."""
     return "command.log" if bench in ("model", "logic", "flow") else "run.log"
@@ -588,6 +626,21 @@ def write(signoff, out, readme):
         (out / "irr_histogram.png").unlink(missing_ok=True)
         absent.append("the model's image rejection samples")
 
+    trim_row = by_name.get("lo_leakage_trimmed")
+    trim_before = mismatch_samples(signoff / top["name"], "model", corners, "lo_leakage_dbc")
+    trim_after = mismatch_samples(signoff / top["name"], "model", corners, "lo_leakage_trimmed_dbc")
+    trim_widths = {width: mismatch_samples(signoff / top["name"], "model", corners, f"lo_leakage_trimmed_w{width}_dbc")
+                   for width in (1, 2, 4, 8)}
+    if trim_row and trim_after:
+        for corner in trim_after:
+            if len(trim_before.get(corner, [])) != len(trim_after[corner]):
+                fail(f"the model's samples at {corner} print lo_leakage_trimmed_dbc and lo_leakage_dbc unequally often")
+        plot_trim(trim_before, trim_after, trim_row["row"]["min"], out / "lo_leakage_trim.png")
+        plots.add("trim")
+    else:
+        (out / "lo_leakage_trim.png").unlink(missing_ok=True)
+        absent.append("the model's LO leakage samples after trim")
+
     spectrum = signoff / top["name"] / "spec/model" / TYPICAL / "spectrum.png"
     if spectrum.is_file():
         shutil.copyfile(spectrum, out / "spectrum_tt.png")
@@ -624,7 +677,7 @@ def write(signoff, out, readme):
         "",
         pins(),
         "",
-        "Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain codes).",
+        "Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain, enable and trim pins).",
         "",
         "## Operating conditions",
         "",
@@ -689,6 +742,40 @@ def write(signoff, out, readme):
                  "![Image rejection samples](irr_histogram.png)"]
     else:
         text += ["", "Image rejection samples are missing from this run, because the model bench did not run."]
+
+    text += ["", "## Start-up trim and standby", ""]
+    text += [
+        "EN high wakes the IP. lotrim (rtl/lotrim.sv, outside the IP) holds the divider and the driver off, "
+        "forces the top gain setting and runs a search of six comparator decisions on each path, with the "
+        "tested path's quad chopped between two states and its code at 8 and 7 in them. It then stores the "
+        "trim codes, releases the LO, the codes and the gain setting, and raises DONE about 8 us after EN. "
+        "The trim DAC's levels are (m + 1/2) LSB of about 0.4 uA at the mirror input, and the search ends "
+        "within half an LSB. EN low stops the clock inside the IP, opens the reference path, takes VBP to VDD "
+        "and the mirror inputs, tails and quad bias to VSS.",
+        "",
+        "The trim's rows (trim DAC, comparator, search, decision pair, logic) and the standby rows are in the "
+        "results table above. The wake time from EN to the output within 0.5 dB of its final level is measured "
+        "outside the sign-off by `make cosim`, which runs one whole trim with lotrim in d_cosim (doc/wake.md).",
+    ]
+    if "trim" in plots:
+        text += ["", "LO leakage of each model sample before and after the trim (model bench). The red line is "
+                 f"the {number(trim_row['row']['min'])} dBc that the project's row asks at 3 sigma.", "",
+                 "![LO leakage before and after trim](lo_leakage_trim.png)"]
+        lines = []
+        for corner in corners:
+            cells = [corner]
+            for width in (1, 2, 4, 8):
+                values = trim_widths[width].get(corner, [])
+                cells.append(number(three_sigma_low(values)) if len(values) > 1 else "not run")
+            lines.append(cells)
+        text += ["", "The trim is found at the top setting (eight array units) and kept at every setting. "
+                 "Offsets average over the array units rather than scale with the width, so the trim does "
+                 "less at one unit, which settings 0 to 4 use. LO leakage after trim at 3 sigma (dBc, model "
+                 "bench), by array width:", "",
+                 markdown_table(["Corner", "1 unit (settings 0 to 4)", "2 units (5, 6)", "4 units (7, 8)",
+                                 "8 units (9, 10)"], lines)]
+    else:
+        text += ["", "The model's samples after trim are missing from this run."]
 
     text += ["", "## Output spectrum", ""]
     if "spectrum" in plots:

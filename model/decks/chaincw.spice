@@ -36,6 +36,13 @@ VLON lonraw 0 SIN(0 0.632 {flo} 0 0 180)
 RLOP lopraw lop 50
 RLON lonraw lon 50
 
+* ENABLES ON, TRIM AT REST
+* The trim pins sit at 0, so the trim codes are 0 and the comparator is off.
+VON onraw 0 {vdd}
+RON onraw on 1k
+VREST restraw 0 0
+RREST restraw rest 1k
+
 * TOP GAIN SETTING
 VMW mwraw 0 {vdd}
 RMW2 mwraw mw2 1k
@@ -49,7 +56,8 @@ RDT1 dtraw dt1 1k
 RDT0 dtraw dt0 1k
 
 IKICK 0 xdut.xdiv.mp PULSE(0 2u 0 10p 10p 200p 1)
-XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn elmtx
+XDUT vdd 0 iref ck di3 di2 di1 di0 dq3 dq2 dq1 dq0 lop lon mw2 mw1 mw0 rl1 rl0 dt1 dt0 rfp rfn
++ on on rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest cmp elmtx
 XBALUN rfp rfn out balun
 RLOAD out 0 100
 

@@ -10,7 +10,7 @@ model mixer: divider, mixer and driver with DC baseband steps, lines at the driv
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref vbp ibdiv ibdrv bias
+XBIAS vdd 0 iref vdd vdd vbp ibdiv ibdrv bias
 VFLO flo_ghz 0 {flo/1e9}
 
 * LO
@@ -53,7 +53,7 @@ VSIN qin oin 0
 VSQP qqp oqp 0
 VSQN qqn oqn 0
 Xdiv vdd 0 lop lon ibdiv loip loin loqp loqn div2
-Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 mop mon mixer
+Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 XWMOP mop 0 cparasitic c=10f
 XWMON mon 0 cparasitic c=10f
 Xdrv vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver

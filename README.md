@@ -16,7 +16,13 @@ Operation" (Choi, Lee, Choi, Park, Nam; Journal of the Institute of Electronics 
  MW[2:0] --------------+    RC filter, 3-bit       |   shared switched load)  DT[1:0]
                             array)          RL[1:0]
  IREF -> bias -> all blocks        LOP/LON 4.8 GHz -> div2 -> LOQP/LOQN --+
+ TI/TQ -> trimdac (I, Q) -> IIP..IQN      MOP/MON -> comparator -> CMP      EN, LOEN, TRIM, HIP..HQN
 ```
+
+A start-up trim takes out the LO leakage that the DAC and mirror offsets leave. On EN the logic
+(lotrim, beside the IP) stops the LO, holds the quads in static commutation, chops the tested path
+between two states and runs a six-decision search for each path's trim DAC code on the trim
+comparator's output. EN low puts the IP in standby.
 
 ## Results
 
@@ -108,11 +114,28 @@ are in doc/core_layout.md.
 | dac4 | design/dac4.spice | VDD VSS CK D3 D2 D1 D0 VBP OUTP OUTN |
 | mirror | design/mirror.spice | VDD VSS IN OUT G2 G1 G0 |
 | bbcore | design/bbcore.spice | VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN MW2 MW1 MW0 |
-| mixer | design/mixer.spice | VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 MOP MON |
+| mixer | design/mixer.spice | VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 EN TRIM HIP HIN HQP HQN MOP MON |
 | div2 | design/div2.spice | VDD VSS LOP LON IBDIV LOIP LOIN LOQP LOQN |
 | driver | design/driver.spice | VDD VSS MOP MON IBDRV DT1 DT0 RFP RFN |
-| bias | design/bias.spice | VDD VSS IREF VBP IBDIV IBDRV |
-| elmtx | design/elmtx.spice | VDD VSS IREF CK DI3..DI0 DQ3..DQ0 LOP LON MW2..MW0 RL1 RL0 DT1 DT0 RFP RFN |
+| bias | design/bias.spice | VDD VSS IREF EN LOEN VBP IBDIV IBDRV |
+| trimdac | design/trimdac.spice | VDD VSS VBP EN T5 T4 T3 T2 T1 T0 OUTP OUTN |
+| comparator | design/comparator.spice | VDD VSS VBP MOP MON EN AZ LATCH OUT |
+| ckgate | design/ckgate.spice | VDD VSS CK EN CKG |
+| elmtx | design/elmtx.spice | VDD VSS IREF CK DI3..DI0 DQ3..DQ0 LOP LON MW2..MW0 RL1 RL0 DT1 DT0 RFP RFN EN LOEN TRIM HIP HIN HQP HQN AZ LATCH TI5..TI0 TQ5..TQ0 CMP |
+
+The trim and standby pins of elmtx are driven and read by lotrim in the logic top elmtx_ctl
+(rtl/elmtx_ctl.sv, with txctl), whose own pins are in doc/lotrim.md.
+
+| Pin | Direction | Function |
+|---|---|---|
+| EN | input | 1 to operate, 0 for standby: CK stopped inside, IREF path open, VBP at VDD, mirror inputs, tails and quad bias at VSS |
+| LOEN | input | 1 runs the divider and the driver; low through the trim and in standby |
+| TRIM | input | trim mode: the quad gate bias nodes follow HIP..HQN and the trim comparator is on |
+| HIP, HIN, HQP, HQN | input | quad gate bias in trim mode, 1 for VDD, 0 for VSS |
+| AZ, LATCH | input | trim comparator zeroing (chop state A) and decision (rising edge, end of state B) |
+| TI5..TI0, TQ5..TQ0 | input | trim codes: sign (1 for the N side) and magnitude m, levels of (m + 1/2) LSB of about 0.4 uA |
+| CMP | output | trim comparator, 1 when the tested path is short of current on its P side |
+| DONE | output of elmtx_ctl | the trim has ended and the LO runs, about 8 us after EN rises |
 
 The bench supplies a 50 uA reference into IREF. The bias block copies it into the DACs, and
 sets the divider's current and half of the driver's from the reference diode's VGS across a replica
@@ -145,6 +168,12 @@ side, and every bench with div2 starts it with a 2 uA, 200 ps kick into one mast
 | iqgain, mixmc, bbac | I/Q gain at the transconductors; LO feedthrough and I/Q gain and phase at the mixer output; baseband small-signal response | `make mc` |
 | bbop, arraycw | baseband operating point; output array and quad source under a CW carrier (schematic core) | `make runs` |
 | drvcw, drvtwotone, drvstack, drvin, balunac, bbline | driver power and band, counter-IM3, stack headroom, input admittance; balun alone; baseband -3fBB line | `make runs` |
+| trimdac, trimnoise | trim DAC LSB, range and monotonicity at DC with mismatch; its noise against the baseband's (.noise estimate) | sign-off |
+| comparator, cmpload | trim comparator residual with mismatch and a noise estimate; its load on MOP and MON in operation | sign-off |
+| trimsearch | the whole IP in trim mode: the search on operating points, one mismatch sample a run, residual DC error after trim | sign-off |
+| trimpair | two decisions as a transient with the LO stopped: chop, codes and comparator at its sampling instants | sign-off (ss_hot, ff_cold) |
+| standby | supply current with EN low from a transient, CK running | sign-off (tt; ff at 85 C) |
+| cosim | one whole trim with lotrim in d_cosim (Icarus) and the wake time to the output within 0.5 dB | `make cosim` |
 
 The model bench is a command, `python3 -m model`. It runs the decks of model/decks through the
 netlists that signoff gives it (the DACs, bbcore with its mirrors, the divider, the mixer and the
@@ -154,9 +183,9 @@ nominal run at each corner also measures the driver's compression, clocks the co
 the DACs and bbcore (the tone deck), and runs the whole chain for 8 ns with static codes. The
 model's tone output power, through its fitted filters and the code hold, must match these
 transistor runs within 1 dB. The logic's benches are
-commands too: `logic` runs txctl's self-checking testbench and reset test in Icarus, and `flow`
-takes txctl through the PDK's stock OpenROAD flow and times it at the slow and fast Liberty
-corners (doc/txctl.md).
+commands too: `logic` runs txctl's self-checking testbench and reset test in Icarus, `lotrim` does
+the same for the trim logic (doc/lotrim.md), and `flow` takes elmtx_ctl (txctl and lotrim) through
+the PDK's stock OpenROAD flow and times it at the slow and fast Liberty corners (doc/txctl.md).
 
 bench/crossings.toml adds three crossings of the supply, temperature and passive corners to the
 sign-off corners, and `make crossings` runs each block's shortest bench there (doc/crossings.md).
@@ -171,7 +200,8 @@ and prints the line levels.
 sign-off. `make extracted` draws the core and writes the netlist that every elmtx bench simulates,
 Magic's extraction with each device's fingers merged (layout/merge_fingers.py). `make convergence`
 runs the chain and gain benches against half their time step and a ten times tighter reltol, and
-`make model-convergence` does the same for the model bench (doc/ci_time.md, doc/model.md). `make model` runs the model bench at tt, `make logic` the gain-control logic's
-testbenches and `make flow` its OpenROAD flow. `make datasheet` writes doc/datasheet.md, its
+`make model-convergence` does the same for the model bench (doc/ci_time.md, doc/model.md). `make model` runs the model bench at tt, `make logic` and `make lotrim` the logic's
+testbenches and `make flow` its OpenROAD flow. `make trim` runs the trim's benches and the standby
+bench at their corners, and `make cosim` one whole trim with the logic in d_cosim (doc/wake.md). `make datasheet` writes doc/datasheet.md, its
 pictures and the results table above from the sign-off runs in build/signoff (`make datasheet
 SIGNOFF_BUILD=DIR` reads them from DIR).

@@ -100,8 +100,8 @@ nodes with sources behind 100 ohm to the state of each code pair. Each pair is t
 operating point (`op`), and the sources are moved with `alter` without re-reading the netlist.
 Once a latch agrees with its source, the source carries no current, so the pinning does not load
 the DAC. The nominal run takes all sixteen codes on both paths. A mismatch sample takes the pairs
-(1, 14), (7, 8) and (14, 1), and the model uses each path's least-squares line through its three
-codes.
+(1, 14), (14, 1), (8, 7) and (7, 8), and the model uses each path's least-squares line through its
+four codes. The deck also holds both trim DACs (see Start-up trim), at word 0 for every code pair.
 
 The mixer deck feeds bbcore's diodes from DC sources at mid-scale (125 uA each) with a differential
 step in one path, and drives the divider, the mixer, the driver, the balun and the 100 ohm load. The
@@ -130,6 +130,86 @@ the same eight periods at the end of 8 ns. Note that no run of the model is sett
 the model's CW power and the chain's are therefore read at the same instant, so that the drift is
 left out of the comparison. The chain's output line grew by 0.18 dB from 8 to 16 ns (cw_chain_dbm
 in `make model-convergence`, chosen against double_length).
+
+## Start-up trim
+
+The chip cancels each path's DC offset at start-up with a signed trim current at the mirror input
+(T5 the sign, T4 to T0 the magnitude m, a current of m + 1/2 LSB on the P side for sign 0 and on the
+N side for sign 1). The model repeats that search on every run from the core deck and prints the LO
+leakage after it. The mixer's own feedthrough cannot be seen by the static search, so it is kept in
+full.
+
+The core deck reads, besides its code pairs:
+
+- the trim DACs at words 31 and 63 on both paths at codes (7, 8), against word 0 at the same codes.
+  The LSB at the quads is the step from word 0 to word 31 over 31, so it holds the mirror's current
+  ratio of that sample. The magnitude bits are the same sources for both signs, so word 32 is taken
+  31 LSB above word 63, and the midpoint of the two code-0 words is the path without trim current.
+  The model takes that midpoint out of every reading.
+- codes (8, 7) and (7, 8) at the widths 111, 011, 001 and 000 (8, 4, 2 and 1 units), each pair one
+  DC sweep of the width pins. A width step converges directly from the point before.
+- the mixer's DC load a side at the top setting, the drop across both loads over the sum of the four
+  quad currents.
+
+The search runs on each path's current at the 7/8 pattern, the mean of codes 7 and 8 at the top
+width. The first decision, at word 0, sets the sign (1 from the comparator gives sign 0), and each
+magnitude bit from 4 down to 0 is kept when the decision is 1 for sign 0 or 0 for sign 1. The
+comparator gives 1 when the path's current plus the trim plus its own residual is below zero. The
+residual is drawn for each sample and path from a normal distribution with a sigma of 0.083 mV (0.25
+mV at 3 sigma) at the chop difference, seeded from the sample's seed and the path, and referred to
+the quad current as V / (2 R) with the measured load R. The nominal run has no mismatch and takes a
+comparator without residual. Without residual the search leaves at most one LSB, always on the side
+of the offset's sign for offsets beyond half an LSB (5.3 LSB gives sign 1 and magnitude 4, so 0.8 LSB
+remain).
+
+The words found at the top width are kept at every width. Each other width is read at codes 7 and 8
+only. Its transfer is the top width's, scaled by the ratio of the 7 to 8 steps of the two widths and
+moved onto the width's own 7/8 average, and the trim current is scaled by the same ratio. The
+mixer's feedthrough is taken to scale with the quads' DC current (the sum of the four, read at each
+width), and each width takes its own filter.
+
+EVM after trim uses the same frame as evm_pct. The filters have a DC gain of 1 and start from the DC
+state of the first code, so the trim moves the filtered currents by exactly its own current, and the
+frame is simulated once for both figures. A mismatch sample has no driver curve, so its EVM leaves
+out the driver's compression that the nominal evm_pct holds.
+
+| Figure | Definition |
+|---|---|
+| lo_leakage_trimmed_dbc | wanted line over the line at the carrier after trim, top width (lo_leakage_trimmed_w8_dbc) |
+| lo_leakage_wN_dbc, lo_leakage_trimmed_wN_dbc | the same before and after trim at N = 1, 2, 4 and 8 units |
+| trim_code_i, trim_code_q | the word found, T5 to T0 as a number (32 and above is sign 1) |
+| trim_offset_i_lsb, trim_left_i_lsb | the path's current at the 7/8 pattern before and after trim, in trim LSB |
+| trim_lsb_i_ua | quad current a trim LSB at the top width |
+| trim_code0_step_i_lsb | step between words 0 and 32, 0 for a DAC with a zero code and 1 with the half LSB |
+| trim_residual_i_mv, trim_load_ohm | comparator residual drawn at the chop difference, and the load R |
+| evm_untrimmed_pct, evm_trimmed_pct | O-QPSK EVM before and after trim at the top width |
+
+The Q figures carry q in place of i. trim_code0_step reads about 0.1 LSB off its value, because the
+sign-1 step comes through the N side of the mirror, whose gain differs from the P side's by some
+tenths of a percent.
+
+The model bench at tt and ss_hot with 16 mismatch samples each gave the figures below, each the
+mean less three sigma of the samples' dB figures, as the lo_leakage row takes it. EVM is the range
+over the samples.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| LO leakage before trim, 1, 2, 4 and 8 units (dBc) | 30.0, 32.8, 30.6, 29.4 | 30.9, 33.6, 31.6, 28.6 |
+| LO leakage after trim, 1, 2, 4 and 8 units (dBc) | 31.8, 32.4, 35.1, 40.2 | 33.4, 33.4, 36.4, 37.9 |
+| Offset at the 7/8 pattern, I and Q (trim LSB) | -2.9 to 1.6, -2.2 to 3.1 | -2.5 to 1.5, -2.0 to 2.8 |
+| Left after trim, I and Q (trim LSB) | -1.05 to 0.42, -1.01 to 0.62 | -0.96 to 0.98, -1.02 to 0.61 |
+| EVM before and after trim (%) | 5.71 to 5.83, 5.70 to 5.78 | 5.96 to 6.10, 5.96 to 6.02 |
+
+The trim takes the top width from below 30 dBc to 38 to 40 dBc, where the mixer's own feedthrough
+sets the rest. At one and two units it gains 0 to 2.5 dB only, because the offsets there come from
+the few array units in use and not from the DAC and the diode.
+
+The core run now takes 797 to 862 Newton iterations a sample against 257 for the three code pairs
+before, because each sweep's first point and each trim word needs gmin stepping (see the failure
+notes on the model bench). Alone on the machine, tt sample 1 took 3.8 s of CPU for the core deck
+against 1.4 s, and 1.35 s for the filter deck at four widths against 0.96 s, with `rusage all` and
+/usr/bin/time. The trim's part of the Python model, four chains, the frame's envelope and two EVMs,
+added about 0.5 s.
 
 ## Start-up settling
 
@@ -333,3 +413,8 @@ within their tenths.
 - Frequency dependence of the conversion and of the driver across the 4 MHz offsets. Both are
   taken at the carrier.
 - Coupling between the paths, beyond what the block runs put into each path's parameters.
+- The trim DAC's own nonlinearity. Its transfer is a line through words 0 and 31 at the top width,
+  and the other widths scale it with the ratio of their code steps.
+- The mixer's feedthrough at the lower widths, which is scaled from the top width with the quads'
+  DC current and not simulated there.
+- The trim DACs' capacitance at the mirror inputs in the filter, mixer and tone decks.

@@ -135,3 +135,21 @@ transconductor drains on the core's side of the sense sources. Three things fail
 
 Three restarts keep every case at the same time after its start, so the common drift cancels in the
 ratios. The trial decks were not kept, so their readings are described and not quoted.
+
+## Code and trim steps in one DC sweep
+
+To read the trim words and the widths cheaply, we first put every point of the core run into one DC
+sweep, with each pin following the sweep variable through a pwl source. Of 19 points at tt, 15 fell
+back to gmin stepping, and the run took 3132 iterations against 257 for the three operating points
+before. Newton from the point before fails on a code step and on a trim word step, even with the
+pins ramped in steps of a tenth, with itl2 at 300 or with rshunt. A step of the width pins alone
+converges directly. The deck now runs each code pair and trim word as its own operating point, and
+sweeps only the widths.
+
+## Untrimmed leak from three codes
+
+The mismatch sample's line through codes 1, 7 and 14 (I) and 14, 8 and 1 (Q) weighted the DAC's
+most significant step by a third, where the code table's tone weights it by a half. Sample 1 at tt
+read 44.7 dBc of LO leakage from three codes and 56.4 dBc from four (1, 7, 8 and 14), with the trim
+DACs at word 0, which add no current in a DAC with a zero code. The samples now take four codes,
+because the search needs codes 7 and 8 of both paths anyway.
