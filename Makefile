@@ -59,6 +59,21 @@ runs: extracted
 	for corner in $(CORNERS); do $(SIM) bbop --corner $$corner --schematic && $(SIM) drvin --corner $$corner || exit 1; done
 	$(SIM) balunac --corner tt
 
+# One whole start-up trim and wake at tt with elmtx_ctl in Icarus through d_cosim, and the search
+# deck on the same two mismatch samples. The bench sits in a private copy of the configuration,
+# and the last step compares the codes sample by sample.
+COSIM := build/cosim
+
+.PHONY: cosim
+cosim: deps extracted
+	mkdir -p $(COSIM)
+	iverilog -g2012 -Wall -Wno-timescale -o $(COSIM)/cosim_top.vvp -s cosim_top \
+	  bench/cosim_top.sv rtl/txctl.sv rtl/lotrim.sv rtl/elmtx_ctl.sv
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "cosim"\ndeck = "bench/cosim.spice"\nminutes = 60\n'; } > $(COSIM)/elmtx.toml
+	$(SIM) trimsearch --corner tt --samples 2 -j 2 --out $(COSIM)/search
+	signoff sim $(COSIM)/elmtx.toml cosim --corner tt --samples 2 -j 2 --out $(COSIM)/run
+	$(PYTHON) tools/cosim_codes.py $(COSIM)/search $(COSIM)/run
+
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the range crossings that the sign-off corners leave out
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold_wcs

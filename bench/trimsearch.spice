@@ -104,23 +104,15 @@ RTQ2 tq2raw tq2 1k
 RTQ1 tq1raw tq1 1k
 RTQ0 tq0raw tq0 1k
 
-* Newton from zero never converged on this circuit, so every sweep started with gmin stepping.
-* These hints, the operating point at tt in state A, let the first point converge directly.
-.nodeset v(xdut.xbias.track)=0.47 v(xdut.xbias.feed)=0.535 v(xdut.xbias.sense)=0.525
-.nodeset v(xdut.xbias.miller)=0.525 v(xdut.xbias.nref)=0.473 v(xdut.xbias.ibp)=0.43
-.nodeset v(xdut.vbp)=0.50 v(xdut.ckg)={vdd} v(xdut.ibdiv)=0.018 v(xdut.ibdrv)=0.018
-.nodeset v(xdut.iip)=0.437 v(xdut.iin)=0.447 v(xdut.iqp)=0.447 v(xdut.iqn)=0.437
-.nodeset v(xdut.oip)=0.46 v(xdut.oin)=0.449 v(xdut.oqp)=0.449 v(xdut.oqn)=0.46
-.nodeset v(xdut.loip)={vdd} v(xdut.loin)={vdd} v(xdut.loqp)={vdd} v(xdut.loqn)={vdd}
-.nodeset v(xdut.mop)=0.838 v(xdut.mon)=0.81
-* the comparator's gates, with AZ high and LATCH low
-.nodeset v(xdut.xcmp.enb)=0 v(xdut.xcmp.latb)={vdd} v(xdut.xcmp.lati)=0 v(xdut.xcmp.lbm)=0
-.nodeset v(xdut.xcmp.rstb)=0 v(xdut.xcmp.rstm)=0.19 v(xdut.xcmp.om)=0 v(xdut.xcmp.outb)=0
-
 XDUT vdd 0 iref ck off off off off off off off off lop lon on on on off off on on rfp rfn
 + on off on hip hin hqp hqn on off ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 cmp elmtx
 
 .control
+* Newton from zero never converged on this circuit, and every point went on to gmin stepping after
+* 100 wasted iterations. Hints from the tt operating point saved them at tt without mismatch only,
+* so each point starts with gmin stepping (about 150 iterations).
+option noopiter
+
 * Every vector is made before the first analysis, so it lives in the const plot and keeps its
 * value across the operating points.
 let high = 0

@@ -225,6 +225,54 @@ Each finding has its run below.
      - tests/cases/ac_cut_at_line_end.txt in the pytest cases (``make test``)
      - The cut file (11 of 17 points) fails the read, and a mismatch in any file stops the bench with a non-zero exit
 
+Findings of the review of the trim and standby plan
+---------------------------------------------------
+
+The plan's start-up trim and standby were read once more against the specification before they were
+built, with cases worked by calculation. The trim was then built as the plan gives it, except where
+the results column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Result
+   * - T1
+     - With the codes at a 7/8 pattern and each chop state 8 cycles long, the chop inverts the tested path's 16 MHz ripple together with its offset, so two synchronous samples hold 8 to 12 LSB of ripple; with two bias nodes the Q quad's inverted LO makes the chop read DI - DQ
+     - fatal, trim
+     - Four quad gate bias nodes, each taken to VDD or VSS from its own hold pin; the other path's quad and code held static. The 7/8 pattern with its phase inverted with the chop was built first and still left 3.1 LSB in the comparator's difference at tt, because its input network filters the ripple differently while zeroing and while comparing. The tested path now holds code 8 through state A and 7 through state B, which reads the same mean with no ripple (Start-up trim and standby design failures)
+     - trimpair (one decision pair as a transient with the LO stopped) at ss_hot and ff_cold, rows trim_pair_ripple and trim_pair_decisions
+     - In the sign-off run of this change the sampled difference lies 0.0018 LSB (ff_cold) and 0.0043 LSB (ss_hot) from the states' means, with 1.15 and 1.17 mV a trim LSB, and both decisions are right at both corners. The clock-rate pattern read -3.1 LSB at tt in the same bench
+   * - T2
+     - The 40 dBc target cannot close on the row's statistic, because the mixer's own feedthrough alone scales to 38.5 dBc at ss_hot; the trim DAC's range was sized from a misread
+     - serious, lo_leakage
+     - At least 33 dBc after trim at every corner; trim DAC LSB about 0.4 uA over +-12.6 uA with (m + 1/2) levels, so the search ends within half an LSB; comparator residual 0.25 mV at 3 sigma
+     - model bench (lo_leakage_trimmed, 16 samples at five corners); trimdac, trimnoise, comparator and trimsearch rows
+     - Sign-off run of this change: LO leakage after trim 39.3 dBc (ss_hot_bcs) to 42.7 dBc (ss_hot) at 3 sigma against 33, before trim 20.1 to 25.3 dBc. Trim DAC LSB 0.386 to 0.453 uA, range at least 12.17 uA, smallest step 0.376 uA; comparator residual -0.156 / +0.179 mV at 3 sigma; search residual within -0.130% / +0.116% of full scale (4 samples a corner)
+   * - T3
+     - After reset txctl holds setting 0 (one unit, RL = 11), where a trim LSB is 55 uV at the comparator; a trim at eight units keeps 0.88 of the leak at one unit
+     - serious, trim
+     - lotrim forces the top setting (MW = 111, RL = 00, DT = 11) through the search; the model prints the leak after trim at every array width and the datasheet states it for settings 0 to 4
+     - lotrim bench (the forced setting checked on every cycle of every search); the model's lo_leakage_trimmed_w1 to _w8 figures
+     - lotrim bench: 0 failures in 93,543 checks. LO leakage after trim at 3 sigma by array width (model, sign-off run of this change): 1 unit 29.6 (ss_cold) to 35.7 dBc, 2 units 37.2 to 39.2, 4 units 32.2 to 38.8, 8 units 39.3 to 42.7; at 1 unit before trim 22.3 to 27.5. The datasheet states the figure at settings 0 to 4
+   * - T4
+     - The quad gate bias divider stays on in standby (about 40 uA at ff, 85 C, 1.26 V); a running CK costs about 4.6 uA; a shunted IREF keeps 50 uA flowing
+     - serious, standby
+     - The divider is switched by EN, CK is gated inside the IP (ckgate), the IREF path is opened by a PMOS in its own well and the diode held at VSS. The first standby run also found the bias loop holding itself on at leakage (6.3 uA at tt), so its FEED and IBP go to VDD and SENSE to VSS
+     - standby bench from a transient with CK running, at tt (standby_idd) and at ff, 85 C, 1.26 V with low R and C (standby_idd_hot)
+     - 0.41 uA at tt against 1 uA, met. 18.7 uA at ff, 85 C, 1.26 V against 10 uA, missed and listed: the divider (9.4 uA) and driver (7.7 uA) tails leak with the rest of their stacks on
+   * - T5
+     - The CPU table counted four corners and a 15 minute fault phase; at the recorded 90 s a model sample the irr fault alone is about 140 CPU minutes, and a 12 minute chain needs more than the levers named
+     - serious, CI time
+     - Measured times in doc/ci_time.md; the trim's decks set from convergence runs; the search runs operating points with hints so that each converges directly
+     - one timed run of ``bash .ci/run`` in a fresh clone, each bench's CPU time from the sign-off folders
+     - CI_RESULT
+
 Runs not done
 -------------
 

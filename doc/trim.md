@@ -1,0 +1,90 @@
+# Start-up trim and standby
+
+The LO line at the output comes mostly from the DC offsets of the DACs and mirrors, which the mixer
+commutates up to the carrier. At start-up a signed current at each path's mirror inputs cancels that
+offset. It is found with the LO stopped and the quads held in static commutation, so the search is a
+DC measurement of six comparator decisions a path. EN low puts the whole IP in standby.
+
+## Sequence
+
+lotrim (rtl/lotrim.sv, in the logic top elmtx_ctl beside txctl) runs the trim when EN rises:
+
+1. Settling, 32 cycles of the 32 MHz clock. TRIM is high and LOEN low, so the divider and the driver
+   stay off and the mixer's four quad gate bias nodes follow the hold pins. The gain setting is forced
+   to the top (MW = 111, RL = 00), where a trim LSB is about 1.1 mV of chop difference at MOP and MON.
+2. Six decisions on I, then six on Q, 17 cycles each. In chop state A (8 cycles) the tested path's
+   P side is switched onto MOP, its code is 8 and its trim DAC sits at the trial level. In state B
+   (9 cycles) the quad is reversed, the code is 7 and the trim DAC sits one level below the trial.
+   The other path holds code 8 with its quad in one state. The comparator zeroes through state A,
+   samples at its end and decides at the end of state B.
+3. The codes are stored, TRIM falls and LOEN rises. The divider starts, the quad bias returns to
+   its divider, and lotrim hands the codes and the gain setting back. DONE follows 16 cycles later,
+   about 8 us after EN.
+
+The chop reverses the tested path, so the difference of the two states is twice the path's offset
+plus trim. The load mismatch, the held path's current and the comparator's own offset are the same
+in both states and cancel. With code 8 in state A and 7 in state B the difference reads the mean of
+the two codes, which is the code table's centre. The trim DAC's levels are (m + 1/2) LSB with no
+zero code, and state B holds the level one LSB below the trial, so each decision tests the integer
+between the two and the kept level ends within half an LSB of the offset.
+
+## Blocks in trim mode and in standby
+
+| Block | Trim mode (TRIM high, LOEN low) | Standby (EN low) |
+|---|---|---|
+| bias | IBDIV and IBDRV held at VSS | IREF path opened, VBP at VDD, IBDIV and IBDRV at VSS, the loop's FEED and IBP at VDD and SENSE at VSS |
+| ckgate | clock passed | clock held low inside the IP |
+| dac4 | codes from lotrim | sources off (VBP at VDD) |
+| trimdac | levels (m + 1/2) LSB, about 0.4 uA | sources off, mirror inputs clamped to VSS |
+| bbcore | top setting | diodes, filters and arrays at VSS through the trim DACs' clamps |
+| mixer | each quad gate bias node at VDD or VSS from HIP, HIN, HQP, HQN through 20 kOhm | quad bias divider switched off, gates at VSS |
+| comparator | inputs switched onto MOP and MON, zeroing and deciding | inputs open, no current, CMP low |
+| div2, driver | currents at zero | currents at zero |
+
+The hold switches sit behind the 20 kOhm gate feeds, off the LO path. In operation the comparator's
+8 um input switches are open and add about 6 fF at each mixer output.
+
+## Normal operation
+
+The chain bench at tt, before the trim was added (9667a8b, `signoff sim signoff/elmtx.toml chain
+--corner tt`) and with every trim block in place and the trim codes at 0 (the same command on this change, run
+by `signoff run signoff/elmtx.toml`). pout moved by 0.03 dB, cim3 by 0.26 dB and ssb by 0.14 dB.
+
+| Figure | Before | With the trim blocks | Allowed move |
+|---|---|---|---|
+| pout (dBm) | -0.803 | -0.832 | 0.1 dB |
+| cim3 (dBc) | 52.30 | 52.56 | 0.5 dB |
+| ssb (dBc) | 47.69 | 47.83 | 0.5 dB |
+
+Code 0 of each trim DAC leaves half an LSB (0.2 uA) on its P side, 0.4% of the diode's standing
+current, which is part of the run above.
+
+## Results
+
+All from `signoff run signoff/elmtx.toml` on this change (16 model samples a corner, the block
+rows' samples as signoff/elmtx.toml gives them).
+
+| Figure | Result | Limit |
+|---|---|---|
+| LO leakage after trim, 3 sigma (model) | 39.3 dBc (ss_hot_bcs) to 42.7 dBc (ss_hot) | at least 33 dBc |
+| LO leakage before trim, 3 sigma (model) | 20.1 dBc (ss_cold) to 25.3 dBc (ss_hot_bcs) | 27 dBc, stretch |
+| residual DC error after the search | -0.130% to +0.116% of full scale | +-0.2% |
+| trim DAC LSB, range, smallest step | 0.386 to 0.453 uA, at least 12.17 uA, 0.376 uA | 0.3 to 0.5 uA, 11 uA, above 0 |
+| trim DAC noise against the baseband's (.noise estimate) | 0.068 to 0.077 | at most 0.1 |
+| comparator residual, 3 sigma with a noise estimate | -0.156 / +0.179 mV | +-0.25 mV |
+| comparator load on the mixer output | 0.053 to 0.066 dB | at most 0.1 dB |
+| decision pair, sampled difference against the states' means | 0.0018 (ff_cold) and 0.0043 LSB (ss_hot) | +-0.25 LSB |
+| decision pair, wrong decisions | 0 | 0 |
+| O-QPSK EVM of the samples before and after trim | 5.44 to 6.20% before, 5.44 to 6.01% after | 10%, stretch (before) |
+| standby current, tt | 0.41 uA | at most 1 uA |
+| standby current, ff, 85 C, 1.26 V, low R and C | 18.7 uA | at most 10 uA, missed |
+
+The trim is found at eight array units and kept at every setting. Offsets average over the units
+rather than scale with the width, so at one unit, which settings 0 to 4 use, the leakage after trim
+is 29.6 dBc (ss_cold) to 35.7 dBc at 3 sigma, against 22.3 to 27.5 dBc before.
+
+## Open
+
+- The standby current at ff, 85 C and 1.26 V misses its 10 uA (signoff/pending). The divider and
+  driver tails leak with the rest of their stacks on.
+- The wake time is measured only by `make cosim` (doc/wake.md), outside the sign-off.
