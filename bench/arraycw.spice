@@ -59,9 +59,9 @@ XDACI vdd 0 ck di3 di2 di1 di0 vbp iip iin dac4
 XDACQ vdd 0 ck dq3 dq2 dq1 dq0 vbp iqp iqn dac4
 XCORE vdd 0 iip iin iqp iqn arrayip oin oqp oqn mw2 mw1 mw0 bbcore
 VARRAY oip arrayip 0
-XDIV vdd 0 lop lon ibdiv loip loin loqp loqn div2
+XDIV vdd 0 lop lon ibdiv vdd loip loin loqp loqn div2
 XMIX vdd 0 oip oin oqp oqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
-XDRV vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+XDRV vdd 0 mop mon ibdrv dt1 dt0 vdd rfp rfn driver
 XBALUN rfp rfn out balun
 RLOAD out 0 100
 IKICK 0 xdiv.mp PULSE(0 2u 0 10p 10p 200p 1) $ start-up kick, off the divider's balanced point

@@ -16,11 +16,11 @@ VDIV ibdiv_out ibdiv 0
 VDRV ibdrv_out ibdrv 0
 RLOP lop 0 50
 RLON lon 0 50
-XDIV vdd 0 lop lon ibdiv loip loin loqp loqn div2
+XDIV vdd 0 lop lon ibdiv vdd loip loin loqp loqn div2
 RMOP vdd mop 185
 RMON vdd mon 185
 VDT dt 0 {vdd}
-XDRV vdd 0 mop mon ibdrv dt dt rfp rfn driver
+XDRV vdd 0 mop mon ibdrv dt dt vdd rfp rfn driver
 
 .control
 op

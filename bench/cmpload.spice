@@ -22,9 +22,9 @@ VRL rl 0 0
 RRL1 rl rl1 1k
 RRL0 rl rl0 1k
 XMIX VDD 0 oip oin oqp oqn loip loin loqp loqn rl1 rl0 VDD 0 0 0 0 0 MOP MON mixer
-XWMOP MOP 0 cparasitic c=10f $ top-level route to the driver
+XWMOP MOP 0 cparasitic c=10f $ top-level route MOP to the driver
 XWMON MON 0 cparasitic c=10f
-XDRV VDD 0 MOP MON ibdrv VDD VDD rfp rfn driver
+XDRV VDD 0 MOP MON ibdrv VDD VDD VDD rfp rfn driver
 IBR VDD ibdrv 53u
 RBR VDD ibdrv 1meg
 XBALUN rfp rfn out balun

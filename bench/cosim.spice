@@ -30,8 +30,8 @@ VEN enraw 0 PWL(0 0 {en_rise} 0 {en_rise + 100p} {vdd})
 REN enraw en 1k
 
 * LO, STARTED SHORTLY BEFORE THE DIVIDER IS RELEASED
-VLOP lopraw 0 SIN(0 0.632 {flo} {lo_start} 0 0)
-VLON lonraw 0 SIN(0 0.632 {flo} {lo_start} 0 180)
+VLOP lopraw 0 SIN(0 0.632 {flo} {release - lo_lead} 0 0)
+VLON lonraw 0 SIN(0 0.632 {flo} {release - lo_lead} 0 180)
 RLOP lopraw lop 50
 RLON lonraw lon 50
 
@@ -40,7 +40,7 @@ RLON lonraw lon 50
 * chain's 10 ps. The step during the trim is limited by trim_step, and from the LO's start by the
 * truncation error of this sine on a large capacitor, which keeps every step under 9 ps at four
 * times the LO frequency (mean 7 ps). The capacitor hangs on an ideal source and loads nothing.
-VPACE pace 0 SIN(0 1 {pace_ratio * flo} {lo_start} 0 0)
+VPACE pace 0 SIN(0 1 {pace_ratio * flo} {release - lo_lead} 0 0)
 CPACE pace 0 1u
 
 * LOGIC

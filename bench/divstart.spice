@@ -28,7 +28,7 @@ IOIN oin 0 0.8m
 IOQP oqp 0 0.8m
 IOQN oqn 0 0.8m
 
-Xdut vdd 0 lop lon ibdiv loip loin loqp loqn div2
+Xdut vdd 0 lop lon ibdiv vdd loip loin loqp loqn div2
 Xmix vdd 0 oip oin oqp oqn loip loin loqp loqn vdd vdd vdd 0 0 0 0 0 mop mon mixer
 
 * START-UP KICK

@@ -23,7 +23,7 @@ ISP mop 0 dc 1.6m ac 1 sin(1.6m {drive} 2.4g 0 0 0)
 ISN mon 0 dc 1.6m ac 1 180 sin(1.6m {drive} 2.4g 0 0 180)
 
 * DRIVER AND LOAD
-Xdut vdrv 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+Xdut vdrv 0 mop mon ibdrv dt1 dt0 vdrv rfp rfn driver
 Xbalun rfp rfn out balun
 RLOAD out 0 100
 

@@ -14,7 +14,7 @@ RDT0 vdt dt0 1k
 VMP mop 0 dc 0.75 ac 0.5
 VMN mon 0 dc 0.75 ac 0.5 180
 
-Xdut vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+Xdut vdd 0 mop mon ibdrv dt1 dt0 vdd rfp rfn driver
 Xbalun rfp rfn out balun
 RLOAD out 0 100
 

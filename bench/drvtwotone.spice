@@ -27,7 +27,7 @@ ISN3 mon 0 dc 0 sin(0 {spur} 7.196g 0 0 180)
 ITEST mop mon dc 0 ac 1
 
 * DRIVER AND LOAD
-Xdut vdrv 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+Xdut vdrv 0 mop mon ibdrv dt1 dt0 vdrv rfp rfn driver
 Xbalun rfp rfn out balun
 RLOAD out 0 100
 

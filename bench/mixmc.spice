@@ -54,7 +54,7 @@ VSIP qip oip 0
 VSIN qin oin 0
 VSQP qqp oqp 0
 VSQN qqn oqn 0
-Xdiv vdd 0 lop lon ibdiv loip loin loqp loqn div2
+Xdiv vdd 0 lop lon ibdiv vdd loip loin loqp loqn div2
 Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 
 * START-UP KICK
@@ -66,7 +66,7 @@ IKICK 0 xdiv.mp PULSE(0 2u 0 10p 10p 200p 1)
 VDT dt 0 {vdd}
 RDT1 dt dt1 1k
 RDT0 dt dt0 1k
-Xdrv vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+Xdrv vdd 0 mop mon ibdrv dt1 dt0 vdd rfp rfn driver
 Xbalun rfp rfn out balun
 RLOAD out 0 100
 

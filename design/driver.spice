@@ -1,4 +1,4 @@
-.subckt driver VDD VSS MOP MON IBDRV DT1 DT0 RFP RFN
+.subckt driver VDD VSS MOP MON IBDRV DT1 DT0 EN RFP RFN
 
 * INPUT COUPLING
 * 4.5 pF against about 0.3 pF at each pair gate keeps the coupling loss near 0.45 dB
@@ -74,4 +74,10 @@ XM21 pairbias mirror VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 $ twice XM20
 XM22 pairbias pairbias VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 $ about 140 uA
 XC5 pairbias VSS cap_cmim w=20u l=20u $ 0.6 pF holds the gate bias against the pair's kick-back
 
+* STANDBY
+* With IBDRV at VSS the tail is off, but its 1.2 mm still leaked about 8 uA at ff, 85 C with the pair
+* on above it. Holding the pair's gates at VSS as well stacks two off devices.
+XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPDPB pairbias ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ carries only leakage
 .ends driver

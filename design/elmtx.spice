@@ -17,11 +17,11 @@ XTRQ VDD VSS VBP EN TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 IQP IQN trimdac
 XCMP VDD VSS VBP MOP MON TRIM AZ LATCH CMP comparator
 
 * LO
-XDIV VDD VSS LOP LON IBDIV LOIP LOIN LOQP LOQN div2
+XDIV VDD VSS LOP LON IBDIV EN LOIP LOIN LOQP LOQN div2
 
 * RF
 XMIX VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 EN TRIM HIP HIN HQP HQN MOP MON mixer
-XDRV VDD VSS MOP MON IBDRV DT1 DT0 RFP RFN driver
+XDRV VDD VSS MOP MON IBDRV DT1 DT0 EN RFP RFN driver
 
 * WIRING
 * DAC to core and core to quads run about 100 um each

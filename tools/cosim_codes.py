@@ -21,8 +21,8 @@ def level(negative, magnitude):
 
 
 def main(search_folder, cosim_folder):
-    search_runs = sorted(Path(search_folder).glob("spec/trimsearch/tt_sample_*/run.log"))
-    cosim_runs = sorted(Path(cosim_folder).glob("spec/cosim/tt_sample_*/run.log"))
+    search_runs = sorted(Path(search_folder).glob("spec/trimsearch/tt*_sample_*/run.log"))
+    cosim_runs = sorted(Path(cosim_folder).glob("spec/cosim/tt*_sample_*/run.log"))
     if not search_runs or len(search_runs) != len(cosim_runs):
         print(f"cosim_codes: {len(search_runs)} search runs against {len(cosim_runs)} cosim runs", file=sys.stderr)
         return 1

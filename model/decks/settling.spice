@@ -49,11 +49,11 @@ VSIP qip oip 0
 VSIN qin oin 0
 VSQP qqp oqp 0
 VSQN qqn oqn 0
-Xdiv vdd 0 lop lon ibdiv loip loin loqp loqn div2
+Xdiv vdd 0 lop lon ibdiv vdd loip loin loqp loqn div2
 Xmix vdd 0 qip qin qqp qqn loip loin loqp loqn rl1 rl0 vdd 0 0 0 0 0 mop mon mixer
 XWMOP mop 0 cparasitic c=10f
 XWMON mon 0 cparasitic c=10f
-Xdrv vdd 0 mop mon ibdrv dt1 dt0 rfp rfn driver
+Xdrv vdd 0 mop mon ibdrv dt1 dt0 vdd rfp rfn driver
 Xbalun rfp rfn out balun
 RLOAD out 0 100
 

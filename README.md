@@ -115,8 +115,8 @@ are in doc/core_layout.md.
 | mirror | design/mirror.spice | VDD VSS IN OUT G2 G1 G0 |
 | bbcore | design/bbcore.spice | VDD VSS IIP IIN IQP IQN OIP OIN OQP OQN MW2 MW1 MW0 |
 | mixer | design/mixer.spice | VDD VSS OIP OIN OQP OQN LOIP LOIN LOQP LOQN RL1 RL0 EN TRIM HIP HIN HQP HQN MOP MON |
-| div2 | design/div2.spice | VDD VSS LOP LON IBDIV LOIP LOIN LOQP LOQN |
-| driver | design/driver.spice | VDD VSS MOP MON IBDRV DT1 DT0 RFP RFN |
+| div2 | design/div2.spice | VDD VSS LOP LON IBDIV EN LOIP LOIN LOQP LOQN |
+| driver | design/driver.spice | VDD VSS MOP MON IBDRV DT1 DT0 EN RFP RFN |
 | bias | design/bias.spice | VDD VSS IREF EN LOEN VBP IBDIV IBDRV |
 | trimdac | design/trimdac.spice | VDD VSS VBP EN T5 T4 T3 T2 T1 T0 OUTP OUTN |
 | comparator | design/comparator.spice | VDD VSS VBP MOP MON EN AZ LATCH OUT |

@@ -36,3 +36,16 @@ truncation error keeps every step under 9 ps (mean 7 ps) on a test circuit.
 With a code model loaded, ngspice reduces trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
 devices"), which would have run the analog part tighter than the chain it is compared with and
 cost more points in the trim. The deck sets xtrtol=7.
+
+## Run ended at DONE
+
+The first full runs stopped 500 ns after LOEN rose, which is the very edge that raises DONE (16
+CK cycles), so the measure of DONE found nothing and the codes were not printed. The wake figures
+of those runs are complete. The run now ends 600 ns after LOEN rises.
+
+## Parameters set from the command line
+
+`signoff sim --at lo_lead=...` was refused with "the deck of bench cosim never uses {lo_lead}"
+while lo_lead appeared only inside the .param expression for the LO's start. The LO sources and the
+pacer now take `{release - lo_lead}` directly. after_release still appears only in a .csparam
+expression and cannot be set with --at.

@@ -61,9 +61,10 @@ standby current at tt fell to 0.39 uA.
 
 ## Standby leakage at ff, 85 C
 
-At ff, 85 C and 1.26 V with low R and C the standby bench reads 18 uA against 10 uA. The divider
-draws 9.4 uA and the driver 7.7 uA, the subthreshold current of their wide tails (2 x 360 um in
-the divider buffers, 1.2 mm in the driver) at zero gate voltage, with the rest of each stack on.
-Cutting it needs the stacks off as well: the driver's pair gates to VSS and a header switch on the
-divider's loads. Both change blocks whose benches set the output power and the I/Q phase, so they
-were not made in this pass. The row is listed as open.
+At ff, 85 C and 1.26 V with low R and C the first standby run read 18.7 uA against 10 uA. The divider
+drew 9.4 uA and the driver 7.7 uA, the subthreshold current of their wide tails at zero gate voltage
+(2 x 360 um in the divider buffers, 1.2 mm in the driver) with the rest of each stack on. The driver
+now holds its pair's gates at VSS while EN is low, which took the run to 12.1 uA, and the divider's
+latch and buffer loads hang from an 800 um PMOS header that EN switches off. The standby bench then
+reads 4.8 uA at ff, 85 C and 0.11 uA at tt. The header drops about 9 mV in operation, which moves
+only the common mode of the divider's AC-coupled outputs.
