@@ -59,7 +59,9 @@ def test_rows_not_run(datasheet):
     assert rows["pout"][7] == "met"
     assert rows["irr"][7] == "not run"
     assert rows["evm"][7] == "not run (stretch)"
-    assert "| `irr` | no value in the run |" in datasheet[0]
+    # a row that no open item names gives the run's own reason; one that is listed gives its entry
+    assert "| `evm` | no value in the run |" in datasheet[0]
+    assert "| `irr` | " in datasheet[0]
 
 
 # GAIN TABLE AND PICTURES
