@@ -253,19 +253,19 @@ the results column says otherwise.
      - serious, lo_leakage
      - At least 33 dBc after trim at every corner; trim DAC LSB about 0.4 uA over +-12.6 uA with (m + 1/2) levels, so the search ends within half an LSB; comparator residual 0.25 mV at 3 sigma
      - model bench (lo_leakage_trimmed, 16 samples at five corners); trimdac, trimnoise, comparator and trimsearch rows
-     - Sign-off run of this change: LO leakage after trim 39.3 dBc (ss_hot_bcs) to 42.7 dBc (ss_hot) at 3 sigma against 33, before trim 20.1 to 25.3 dBc. Trim DAC LSB 0.386 to 0.453 uA, range at least 12.17 uA, smallest step 0.376 uA; comparator residual -0.156 / +0.179 mV at 3 sigma; search residual within -0.130% / +0.116% of full scale (4 samples a corner)
+     - Sign-off run of this change in a fresh clone: LO leakage after trim 30.5 dBc (ss_hot) to 40.5 dBc (ss_cold) at 3 sigma against 33, missed at ss_hot although every sample there lies at 46.9 dBc or above (listed); before trim 24.0 to 31.1 dBc. Trim DAC LSB 0.386 to 0.453 uA, range at least 12.17 uA, smallest step 0.376 uA; comparator residual -0.156 / +0.179 mV at 3 sigma; search residual within -0.124% / +0.120% of full scale (2 samples a corner)
    * - T3
      - After reset txctl holds setting 0 (one unit, RL = 11), where a trim LSB is 55 uV at the comparator; a trim at eight units keeps 0.88 of the leak at one unit
      - serious, trim
      - lotrim forces the top setting (MW = 111, RL = 00, DT = 11) through the search; the model prints the leak after trim at every array width and the datasheet states it for settings 0 to 4
      - lotrim bench (the forced setting checked on every cycle of every search); the model's lo_leakage_trimmed_w1 to _w8 figures
-     - lotrim bench: 0 failures in 93,543 checks. LO leakage after trim at 3 sigma by array width (model, sign-off run of this change): 1 unit 29.6 (ss_cold) to 35.7 dBc, 2 units 37.2 to 39.2, 4 units 32.2 to 38.8, 8 units 39.3 to 42.7; at 1 unit before trim 22.3 to 27.5. The datasheet states the figure at settings 0 to 4
+     - lotrim bench: 0 failures in 93,543 checks. LO leakage after trim at 3 sigma by array width (model, sign-off run of this change): 1 unit 28.1 to 29.3 dBc, 2 units 35.0 to 38.1, 4 units 21.0 (tt) to 38.8, 8 units 30.5 to 40.5; at 1 unit before trim 21.8 to 31.6. The datasheet states the figure at settings 0 to 4
    * - T4
      - The quad gate bias divider stays on in standby (about 40 uA at ff, 85 C, 1.26 V); a running CK costs about 4.6 uA; a shunted IREF keeps 50 uA flowing
      - serious, standby
      - The divider is switched by EN, CK is gated inside the IP (ckgate), the IREF path is opened by a PMOS in its own well and the diode held at VSS. The first standby run also found the bias loop holding itself on at leakage (6.3 uA at tt), so its FEED and IBP go to VDD and SENSE to VSS
      - standby bench from a transient with CK running, at tt (standby_idd) and at ff, 85 C, 1.26 V with low R and C (standby_idd_hot)
-     - 0.41 uA at tt against 1 uA, met. 18.7 uA at ff, 85 C, 1.26 V against 10 uA, missed and listed: the divider (9.4 uA) and driver (7.7 uA) tails leak with the rest of their stacks on
+     - 0.11 uA at tt against 1 uA and 4.8 uA at ff, 85 C, 1.26 V against 10 uA, both met. The first standby run read 18.7 uA there: the divider and driver tails leaked with the rest of their stacks on, so the divider's loads now hang from a PMOS header and the driver's pair gates go to VSS in standby (pout moved -0.06 dB at ss_hot_bcs)
    * - T5
      - The CPU table counted four corners and a 15 minute fault phase; at the recorded 90 s a model sample the irr fault alone is about 140 CPU minutes, and a 12 minute chain needs more than the levers named
      - serious, CI time

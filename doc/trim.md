@@ -49,12 +49,12 @@ The hold switches sit behind the 20 kOhm gate feeds, off the LO path. In operati
 
 The chain bench at tt, before the trim was added (9667a8b, `signoff sim signoff/elmtx.toml chain
 --corner tt`) and with every trim block in place and the trim codes at 0 (the same command on this change, run
-by `signoff run signoff/elmtx.toml`). pout moved by 0.03 dB, cim3 by 0.26 dB and ssb by 0.14 dB.
+by `signoff run signoff/elmtx.toml`). pout moved by 0.03 dB, cim3 by 0.22 dB and ssb by 0.14 dB.
 
 | Figure | Before | With the trim blocks | Allowed move |
 |---|---|---|---|
-| pout (dBm) | -0.803 | -0.832 | 0.1 dB |
-| cim3 (dBc) | 52.30 | 52.56 | 0.5 dB |
+| pout (dBm) | -0.803 | -0.834 | 0.1 dB |
+| cim3 (dBc) | 52.30 | 52.52 | 0.5 dB |
 | ssb (dBc) | 47.69 | 47.83 | 0.5 dB |
 
 Code 0 of each trim DAC leaves half an LSB (0.2 uA) on its P side, 0.4% of the diode's standing
@@ -62,28 +62,38 @@ current, which is part of the run above.
 
 ## Results
 
-All from `signoff run signoff/elmtx.toml` on this change (16 model samples a corner, the block
-rows' samples as signoff/elmtx.toml gives them).
+All from `signoff run signoff/elmtx.toml` on this change in a fresh clone (`bash .ci/run`), with 16
+model samples a corner and the block rows' samples as signoff/elmtx.toml gives them.
 
 | Figure | Result | Limit |
 |---|---|---|
-| LO leakage after trim, 3 sigma (model) | 39.3 dBc (ss_hot_bcs) to 42.7 dBc (ss_hot) | at least 33 dBc |
-| LO leakage before trim, 3 sigma (model) | 20.1 dBc (ss_cold) to 25.3 dBc (ss_hot_bcs) | 27 dBc, stretch |
-| residual DC error after the search | -0.130% to +0.116% of full scale | +-0.2% |
+| LO leakage after trim, 3 sigma (model) | 30.5 dBc (ss_hot) to 40.5 dBc (ss_cold); every sample at 46.9 dBc or above | at least 33 dBc, missed at ss_hot |
+| LO leakage before trim, 3 sigma (model) | 24.0 dBc (ss_cold) to 31.1 dBc (ss_hot) | 27 dBc, stretch |
+| residual DC error after the search | -0.124% to +0.120% of full scale | +-0.2% |
 | trim DAC LSB, range, smallest step | 0.386 to 0.453 uA, at least 12.17 uA, 0.376 uA | 0.3 to 0.5 uA, 11 uA, above 0 |
 | trim DAC noise against the baseband's (.noise estimate) | 0.068 to 0.077 | at most 0.1 |
 | comparator residual, 3 sigma with a noise estimate | -0.156 / +0.179 mV | +-0.25 mV |
 | comparator load on the mixer output | 0.053 to 0.066 dB | at most 0.1 dB |
 | decision pair, sampled difference against the states' means | 0.0018 (ff_cold) and 0.0043 LSB (ss_hot) | +-0.25 LSB |
 | decision pair, wrong decisions | 0 | 0 |
-| O-QPSK EVM of the samples before and after trim | 5.44 to 6.20% before, 5.44 to 6.01% after | 10%, stretch (before) |
-| standby current, tt | STANDBY_TT uA | at most 1 uA |
-| standby current, ff, 85 C, 1.26 V, low R and C | STANDBY_HOT uA | at most 10 uA |
+| O-QPSK EVM of the samples before and after trim | 5.44 to 6.19% before, 5.44 to 6.01% after | 10%, stretch (before) |
+| standby current, tt | 0.11 uA | at most 1 uA |
+| standby current, ff, 85 C, 1.26 V, low R and C | 4.8 uA | at most 10 uA |
+
+The 3-sigma figure after trim misses at ss_hot although every sample there lies at 46.9 dBc or
+above (median 51.2 dBc). The statistic, mean less three sigma of the per-sample dB figure, is pulled
+down by the two best samples, at 67.5 and 75.1 dBc, where the residual offset nearly cancels the
+mixer's own feedthrough.
 
 The trim is found at eight array units and kept at every setting. Offsets average over the units
 rather than scale with the width, so at one unit, which settings 0 to 4 use, the leakage after trim
-is 29.6 dBc (ss_cold) to 35.7 dBc at 3 sigma, against 22.3 to 27.5 dBc before.
+is 28.1 dBc (ss_hot_bcs) to 29.3 dBc (tt) at 3 sigma, against 21.8 to 31.6 dBc before. At two units
+it is 35.0 to 38.1 dBc, at four units 21.0 (tt) to 38.8 dBc, and at eight 30.5 to 40.5 dBc.
 
 ## Open
 
-- The wake time is measured only by `make cosim` (doc/wake.md), outside the sign-off.
+- The wake time is measured only by `make cosim` (Start-up trim and wake with the logic in the
+  loop), outside the sign-off: 7.64 us from EN to the output within 0.5 dB at tt, before the standby
+  switches of the divider and driver were added.
+- In the same runs the trim codes found with the logic in d_cosim are 2 to 3 LSB more negative than
+  the search deck's, on both paths of both samples. The cause is not found.

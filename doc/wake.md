@@ -40,6 +40,9 @@ kick 5 ns after LOEN rises.
 
 ## Results
 
+Every figure below was simulated before the divider and the driver took EN for their standby
+switches, and none has been repeated on the design since.
+
 | Sample | code_i cosim | code_i search | code_q cosim | code_q search | done_us | wake_us | Final level |
 |---|---|---|---|---|---|---|---|
 | 1 | -1 | +1 | -0 | +1 | 7.941 | 7.635 | -0.81 dBm |
@@ -47,7 +50,8 @@ kick 5 ns after LOEN rises.
 
 The wake meets its limit of 10 us with about 2.3 us to spare. The level is still 26 to 31 dB low
 100 ns after LOEN rises, 1.4 to 2.1 dB low over the 50 ns before 200 ns, and within 0.5 dB from
-about 190 ns on. The wake therefore ends some 300 ns before DONE. We have not traced which node
+190 to 210 ns on. These wake figures come from runs that ended 500 ns after LOEN rose, so their
+final level is the mean from 450 to 500 ns. The wake therefore ends some 300 ns before DONE. We have not traced which node
 sets the 190 ns.
 
 The codes do not agree. In both samples and both paths the run with the logic ends 2 to 3 LSB
@@ -69,12 +73,28 @@ frequency on a 1 uF capacitor paces the step by its truncation error (every step
 7 ps on a test circuit). The method is trap with KLU and reltol 1e-3, as in the chain, and
 xtrtol=7 keeps the chain's trtol, which XSPICE would otherwise lower to 1.
 
-[CONVERGENCE]
+We checked the RF step on sample 1 by rerunning its deck with the pacer at eight times the LO
+frequency (half the step) up to 300 ns after LOEN rises, the part of the run that costs most. The
+levels agree within 0.005 dB:
+
+| Figure | Chosen (4 x LO) | Half step (8 x LO) | Difference |
+|---|---|---|---|
+| Output power, 50 ns before 100 ns after LOEN | -26.539 dBm | -26.534 dBm | +0.005 dB |
+| Output power, 50 ns before 200 ns | -2.1588 dBm | -2.1595 dBm | -0.0007 dB |
+| Output power, 50 ns before 300 ns | -0.7378 dBm | -0.7383 dBm | -0.0005 dB |
+| wake_us | 7.6349 | 7.6374 | one window |
+
+The half-step run takes its final level from 250 to 300 ns, not from the end of the run, which
+moves the wake by one window. The trim's settings were checked by the codes, which do not change at
+reltol 1e-4 (above).
 
 ## Run time
 
-A run of sample 1 took 1790 s of CPU (136,674 time points, 39,061 of them rejected). Of that, the
-7.6 us up to the LO's start took about 225 s and the 700 ns of RF the rest.
+A run of sample 1 took 1790 s of CPU (136,674 time points, 39,061 of them rejected), within the
+aim of 40 CPU minutes a run. The trim up to the LO's start took about 225 s and the 600 ns of RF
+the rest, at a mean step of 7.2 ps. The pacer's steps are rejected about once in three, which a
+fixed maximum step would not cost. The half-step check took 2246 s. With the run now ending
+600 ns after LOEN, we expect about 1950 s a sample.
 
 ## Commands
 
@@ -91,3 +111,6 @@ end with the deck as it now stands. The figures above come from these runs of it
   lo_lead=-1e-6 --out build/cosim/codes`, where the LO never starts, which leaves the trim as it is
   and makes the run short (225 s of CPU a sample). `--at rel_tol=1e-4` added gives the tight run.
 - Comparison: `python3 tools/cosim_codes.py build/cosim/search build/cosim/codes`.
+- Half-step check: the run.sp of sample 1 from build/cosim/run with `.param pace_ratio=8
+  after_release=300n` added before `.end`, run by ngspice in build/cosim/half_step, since signoff
+  runs no single sample and cannot set after_release.
