@@ -1,6 +1,8 @@
 standby: supply current of the whole chain with EN low, from a transient
 .include ../design/elmtx.spice
 .include balun.spice
+.param max_step=0.5n
+.csparam max_step={max_step}
 
 * SUPPLY
 * The reference comes from a PMOS mirror on a supply of its own, as it would from the chip's
@@ -36,7 +38,8 @@ RLOAD out 0 100
 
 .control
 save i(vdd) v(vdd) v(xdut.ckg) v(xdut.vbp) v(xdut.iip) v(xdut.ibdiv)
-tran 0.5n 400n
+* The step was set by a run against half of it.
+tran 0.5n 400n 0 $&max_step
 meas tran idd avg i(vdd) from=200n to=400n
 meas tran ckg_max max v(xdut.ckg) from=200n to=400n
 meas tran vbp_min min v(xdut.vbp) from=200n to=400n

@@ -271,7 +271,7 @@ the results column says otherwise.
      - serious, CI time
      - Measured times in doc/ci_time.md; the trim's decks set from convergence runs; the search runs operating points with hints so that each converges directly
      - one timed run of ``bash .ci/run`` in a fresh clone, each bench's CPU time from the sign-off folders
-     - CI_RESULT
+     - ``bash .ci/run`` at commit 1872835: 44.5 min and 240 CPU minutes on 8 cores, against 30 min and 180, missed and listed. The trim's own benches take about 27 run-minutes, and the rest of the rise is the trim's devices in every chain point and the model's larger core deck, which the irr fault reruns (doc/ci_time.md)
 
 Runs not done
 -------------

@@ -677,7 +677,9 @@ def write(signoff, out, readme):
         "",
         pins(),
         "",
-        "Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain, enable and trim pins).",
+        "Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain, enable and trim pins). "
+        "The trim logic lotrim sits beside the IP in the logic top elmtx_ctl, which drives LOEN to TQ, reads CMP and "
+        "gives DONE, high once the trim has ended and the LO runs (doc/lotrim.md).",
         "",
         "## Operating conditions",
         "",

@@ -30,28 +30,42 @@ comparator's output. EN low puts the IP in standby.
 
 | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Wanted sideband above image, whole chain, typical corner | at least 28 | 47.69 | 47.69 | 47.69 | dBc | met | extracted layout |
-| Wanted sideband above image, whole chain, every corner | at least 28 | 40.8 | 47.69 | 48.62 | dBc | met | extracted layout |
-| Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.29 | -0.8032 | 0.1735 | dBm | met | extracted layout |
-| Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.23 | 52.3 | 56.18 | dBc | met | extracted layout |
-| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 32.88 | 36.3 to 67.21 | 72.47 | dBc | met | model |
-| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | extracted layout |
-| Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.7909 | -0.6215 to 0.7033 | 0.892 | deg | met | schematic |
+| LO leakage below the wanted line at 3 sigma after the start-up trim, top gain setting (model) | at least 33 | 30.47 | 40.39 to 67.93 | 76.73 | dBc | missed | model |
+| Self-checking trim search bench against its model and a behavioural comparator, failed checks | at most 0 | 0 | 0 | 0 |  | met | schematic |
+| Trim logic outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | schematic |
+| Trim DAC LSB at the mirror input, full span over 63 levels | 0.3 to 0.5 | 0.3862 | 0.4087 to 0.4196 | 0.4533 | uA | met | extracted layout |
+| Trim DAC range, the smaller of the two full-scale ends | at least 11 | 12.17 | 12.87 to 13.22 | 14.28 | uA | met | extracted layout |
+| Smallest step between adjacent trim levels (monotonic trim DAC) | at least 0 | 0.3762 | 0.4001 to 0.4151 | 0.4478 | uA | met | extracted layout |
+| Trim DAC noise at full trim against the baseband's own, power ratio, 1 kHz to 4 MHz (.noise estimate) | at most 0.1 | 0.06778 | 0.06997 | 0.07665 |  | met | extracted layout |
+| Trim comparator residual, input-referred chop difference at which CMP flips, 3 sigma with mismatch and a noise estimate | -0.25 to 0.25 | -0.1558 | -0.1127 to 0.14 | 0.1789 | mV | met | schematic |
+| Loss at the mixer output at 2.44 GHz from the trim comparator in normal operation | at most 0.1 | 0.05279 | 0.05742 | 0.0665 | dB | met | schematic |
+| Baseband differential DC error after the start-up trim, share of full-scale tone current, the larger path | -0.2 to 0.2 | -0.1243 | -0.1243 to 0.1199 | 0.1199 | % | met | extracted layout |
+| One decision pair with the LO stopped: sampled chop difference against the states' means, in trim LSB | -0.25 to 0.25 | 0.001803 |  | 0.004275 | LSB | met | extracted layout |
+| One decision pair with the LO stopped: comparator decisions against the sign of the states' means | at most 0 | 0 |  | 0 |  | met | extracted layout |
+| Supply current with EN low, from a transient with the clock running | at most 1 | 0.1116 | 0.1116 | 0.1116 | uA | met | extracted layout |
+| Supply current with EN low at ff, 85 C, 1.26 V with low R and C, from a transient | at most 10 | 4.797 |  | 4.797 | uA | met | extracted layout |
+| Wanted sideband above image, whole chain, typical corner | at least 28 | 47.83 | 47.83 | 47.83 | dBc | met | extracted layout |
+| Wanted sideband above image, whole chain, every corner | at least 28 | 40.84 | 47.83 | 48.54 | dBc | met | extracted layout |
+| Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.372 | -0.8335 | 0.1588 | dBm | met | extracted layout |
+| Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.26 | 52.52 | 55.63 | dBc | met | extracted layout |
+| Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 30.04 | 32.31 to 71.1 | 71.1 | dBc | met | model |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.768 | -1.418 to 1.362 | 1.646 | % | met | extracted layout |
+| Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -1.038 | -0.8987 to 0.7029 | 0.8976 | deg | met | schematic |
 | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | extracted layout |
-| Gain table span, lowest to highest setting | at least 24 | 26.8 | 27.71 | 28.29 | dB | met | extracted layout |
-| Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.805 | 1.877 | 2.115 | dB | met | extracted layout |
-| Largest step error against the gain table's nominal step | at most 1 | 0.1812 | 0.1812 | 0.4669 | dB | met | extracted layout |
-| Supply power at the top gain setting during the tone | at most 24 | 22.84 | 22.84 | 22.84 | mW | met | extracted layout |
+| Gain table span, lowest to highest setting | at least 24 | 26.78 | 27.72 | 28.31 | dB | met | extracted layout |
+| Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.83 | 1.913 | 2.128 | dB | met | extracted layout |
+| Largest step error against the gain table's nominal step | at most 1 | 0.2167 | 0.2167 | 0.4829 | dB | met | extracted layout |
+| Supply power at the top gain setting during the tone | at most 24 | 22.79 | 22.79 | 22.79 | mW | met | extracted layout |
 | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | schematic |
-| Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.6228 | -0.3589 | -0.1521 | dB | met | model |
-| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 24.39 | 26.64 to 63.06 | 66.04 | dBc | missed (stretch) | model |
-| O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.972 | % | met (stretch) | model |
+| Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.5588 | -0.3196 | -0.1329 | dB | met | model |
+| LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 23.97 | 25.11 to 64.2 | 64.2 | dBc | missed (stretch) | model |
+| O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.974 | % | met (stretch) | model |
 | Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | RTL |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | RTL |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | routed layout |
-| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | routed layout |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 18.35 | 18.35 | 18.35 | ns | met | routed layout |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1137 | 0.1137 | 0.1137 | ns | met | routed layout |
 | Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | routed layout |
-| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | extracted layout |
+| Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.768 | -1.418 to 1.362 | 1.646 | % | met | extracted layout |
 
 <!-- end of results -->
 
@@ -64,13 +78,17 @@ the extracted layout in every elmtx bench that holds it, and the other blocks ar
 estimated wire loads. For that reason signoff labels every elmtx row "on the schematic", and the
 Source column says which netlist each figure comes from.
 
-Output power holds at every corner with at least 0.71 dB of margin, but with less than the 1 dB
-that we aim for at ss_hot and ss_hot_bcs. The gain table's top step fails at one crossing outside the sign-off corners (fast
-transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at
-the output trough (Driver design runs). The model's LO leakage before trim misses the stretch
-row's 27 dBc at 3 sigma, because the DACs' and mirrors' DC offsets set it, and the start-up trim
-that would take them out comes later. These and every other open item are listed in
-signoff/pending, and CI prints that list.
+Output power holds at every corner with at least 0.63 dB of margin, but with less than the 1 dB
+that we aim for at ss_hot and ss_hot_bcs. The start-up trim takes the model's LO leakage at the top
+setting from 24.0 to 31.1 dBc before trim to 30.5 to 40.5 dBc after it, at 3 sigma. The row after
+trim misses its 33 dBc at ss_hot, although every sample there lies at 46.9 dBc or above, because
+the row's statistic is pulled down by its two best samples. At one array unit (settings 0 to 4) the
+trim gains little, and the datasheet gives the figures by width. With the logic in the loop
+(`make cosim`) the trim ends 2 to 3 LSB away from the search deck's codes, and the wake takes
+7.6 us. The gain table's top step fails at one crossing outside the sign-off corners (fast
+transistors with high R and C, doc/crossings.md), and the driver's cascode leaves saturation at the
+output trough (Driver design runs). These and every other open item are listed in signoff/pending,
+and CI prints that list.
 
 ## Set-up
 
@@ -82,8 +100,8 @@ make check
 `make typ` runs the main job, the whole chain at tt. `make check` runs the Python tests, draws and
 extracts the core and runs the whole sign-off, `signoff run` on signoff/elmtx.toml and
 signoff/bbcore.toml side by side. `bash .ci/run` in a fresh clone with an empty HOME (commit
-bac5d22) took 21.9 minutes of wall time and 150 CPU minutes on 8 cores, against the aim of 30
-minutes and the budget of 180 CPU minutes (doc/ci_time.md). Both targets first install the Python
+1872835) took 44.5 minutes of wall time and 240 CPU minutes on 8 cores, over the aim of 30 minutes
+and the budget of 180 CPU minutes (doc/ci_time.md, listed in signoff/pending). Both targets first install the Python
 packages of requirements.txt (`make deps`). The rest must already be on
 the machine:
 

@@ -158,3 +158,50 @@ table, which stays listed.
 
 The same 150 CPU minutes are about 75 min of wall time on a machine with 2 cores, inside
 the 120 min that a landing allows.
+
+## With the start-up trim
+
+`bash .ci/run` in a fresh clone with an empty HOME (commit 1872835, 8 cores) took 44.5 min of wall
+time and 240 CPU minutes (237.2 user and 2.8 system, from `time`), against the aim of 30 min and the
+budget of 180 CPU minutes, so both are missed (listed). elmtx ended SIGNOFF OPEN with only its
+listed row, bbcore SIGNOFF PASS. elmtx's spec group took 1478 s and its faults 1167 s. Run time of
+each bench from `../shared/tools/bench-times` on that clone's build/signoff, wall time a run with
+every core busy:
+
+| Configuration | Bench | Runs | Run time | Longest run |
+|---|---|---|---|---|
+| elmtx | chain | 5 | 82.0 min | 1017 s |
+| elmtx | model | 85 | 40.1 min | 81 s |
+| elmtx | fault div2_q_route_load (irr, model) | 80 | 38.2 min | 36 s |
+| elmtx | divphase | 160 | 21.8 min | 12 s |
+| elmtx | gain | 5 | 15.3 min | 191 s |
+| elmtx | bbdc | 150 | 12.2 min | 8 s |
+| elmtx | fault trimdac_q_sign_reversed (trimsearch) | 10 | 8.7 min | 93 s |
+| elmtx | comparator | 80 | 5.9 min | 7 s |
+| elmtx | trimsearch | 10 | 5.1 min | 41 s |
+| elmtx | trimdac | 40 | 4.0 min | 11 s |
+| elmtx | trimpair, standby, trimnoise, cmpload and their faults | 27 | 3.4 min | 56 s |
+| elmtx | flow, divstart, logic, lotrim and their faults | 14 | 5.6 min | 122 s |
+| bbcore | bbdc, drc, lvs, fault | 123 | 18.0 min | 34 s |
+
+The trim's own benches take about 27 run-minutes against the 20 allowed. The larger cost is
+indirect:
+
+- Every chain and gain point now evaluates the trim DACs, the comparator, the mixer's hold switches
+  and the enables, about 320 devices more, so the chain's runs went from 5 to 7 min alone to 17 min
+  under this load.
+- The model's core deck reads the trim DACs, four codes and four array widths in each sample, about
+  3 s more a sample, and the irr fault reruns all 80 samples.
+- The search's operating points all start from gmin stepping (about 150 Newton iterations each),
+  because hints from the tt operating point did not hold with mismatch or at the other corners.
+
+On a machine with 2 cores the same 240 CPU minutes take about 120 min, at the limit of a landing.
+
+### Trim benches: settings and convergence
+
+| Bench | Settings | Convergence run | Result |
+|---|---|---|---|
+| trimpair | gear, reltol 1e-3, 2 ns largest step | `signoff sim signoff/elmtx.toml trimpair --corner tt --samples 0` with `--at max_step=1n` and with `--at rel_tol=1e-4` | ripple_error_lsb 0.00272, 0.00272 and 0.00267 LSB, lsb_mv 1.1559 in all three |
+| standby | the project's gear and reltol 1e-4, 0.5 ns largest step | `signoff sim signoff/elmtx.toml standby --corner ff_cold --at temp=85 --samples 0`, with and without `--at max_step=0.25n` | idd_ua 4.797 and 4.788 |
+| trimsearch | operating points, the project's reltol 1e-4 | none needed for the step; gmin stepping changes the iterations and not the answers (the same codes and residuals to five digits at tt and ff_cold, two samples each) | |
+| comparator, trimdac | as their notes give | half the step and reltol 1e-5 (Trim comparator; Trim DAC) | identical trip points and figures |

@@ -11,6 +11,7 @@ elmtx is a 2.4 GHz direct-conversion transmit chain for an IEEE 802.15.4 radio, 
  MW[2:0] --------------+    RC filter, 3-bit       |   shared switched load)  DT[1:0]
                             array)          RL[1:0]
  IREF -> bias -> all blocks        LOP/LON 4.8 GHz -> div2 -> LOQP/LOQN --+
+ TI/TQ -> trimdac (I, Q) -> IIP..IQN      MOP/MON -> comparator -> CMP      EN, LOEN, TRIM, HIP..HQN
 ```
 
 ## Pins
@@ -30,8 +31,20 @@ elmtx is a 2.4 GHz direct-conversion transmit chain for an IEEE 802.15.4 radio, 
 | DT[1:0] | input | driver tail level, 3 in every setting but the lowest |
 | RFP | output | 2.4 GHz output, positive side, cascode drain with its load inductor to VDD |
 | RFN | output | 2.4 GHz output, negative side, to the balun and 100 ohm |
+| EN | input | 1 to operate, 0 for standby: the clock is stopped inside, the reference path opened and every block off |
+| LOEN | input | 1 runs the divider and the driver; lotrim holds it low through the trim and in standby |
+| TRIM | input | 1 for trim mode: the quad gate bias nodes follow HIP to HQN and the trim comparator is on |
+| HIP | input | trim mode: I quad gate bias, positive LO side, 1 for VDD and 0 for VSS |
+| HIN | input | trim mode: I quad gate bias, negative LO side |
+| HQP | input | trim mode: Q quad gate bias, positive LO side |
+| HQN | input | trim mode: Q quad gate bias, negative LO side |
+| AZ | input | trim comparator zeroing, high through chop state A; its fall samples state A |
+| LATCH | input | trim comparator decision on the rising edge, at the end of chop state B |
+| TI[5:0] | input | I trim code, sign (TI5, 1 for the N side) and magnitude m, (m + 1/2) LSB of about 0.4 uA |
+| TQ[5:0] | input | Q trim code, as TI |
+| CMP | output | trim comparator, 1 when the tested path is short of current on its P side; 0 when TRIM is low |
 
-Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain codes).
+Digital pins are 1.2 V CMOS. The bench feeds them through 50 ohm (CK) or 1 kOhm (gain, enable and trim pins). The trim logic lotrim sits beside the IP in the logic top elmtx_ctl, which drives LOEN to TQ, reads CMP and gives DONE, high once the trim has ended and the LO runs (doc/lotrim.md).
 
 ## Operating conditions
 
@@ -55,32 +68,46 @@ The drawn core alone is signed off at tt, ss_hot, ss_cold, ff_cold (signoff/bbco
 
 ## Results
 
-The figures come from `signoff run signoff/elmtx.toml` (verdict PASS) and `signoff run signoff/bbcore.toml` (verdict PASS), signoff version 1.6c.
+The figures come from `signoff run signoff/elmtx.toml` (verdict OPEN) and `signoff run signoff/bbcore.toml` (verdict PASS), signoff version 1.6c.
 
 | Row | Parameter | Limit | Least | Typical (tt) | Greatest | Unit | Status | Run | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| `ssb_typ` | Wanted sideband above image, whole chain, typical corner | at least 28 | 47.69 | 47.69 | 47.69 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `ssb` | Wanted sideband above image, whole chain, every corner | at least 28 | 40.8 | 47.69 | 48.62 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `pout` | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.29 | -0.8032 | 0.1735 | dBm | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `cim3` | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.23 | 52.3 | 56.18 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 32.88 | 36.3 to 67.21 | 72.47 | dBc | met | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
-| `bb_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | bbdc, 30 samples, `signoff run signoff/elmtx.toml` | extracted layout |
-| `div_phase` | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -0.7909 | -0.6215 to 0.7033 | 0.892 | deg | met | divphase, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
+| `lo_leakage_trimmed` | LO leakage below the wanted line at 3 sigma after the start-up trim, top gain setting (model) | at least 33 | 30.47 | 40.39 to 67.93 | 76.73 | dBc | missed | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `lotrim_bench` | Self-checking trim search bench against its model and a behavioural comparator, failed checks | at most 0 | 0 | 0 | 0 |  | met | lotrim, `signoff run signoff/elmtx.toml` | schematic |
+| `lotrim_reset` | Trim logic outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | lotrim, `signoff run signoff/elmtx.toml` | schematic |
+| `trimdac_lsb` | Trim DAC LSB at the mirror input, full span over 63 levels | 0.3 to 0.5 | 0.3862 | 0.4087 to 0.4196 | 0.4533 | uA | met | trimdac, 8 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `trimdac_range` | Trim DAC range, the smaller of the two full-scale ends | at least 11 | 12.17 | 12.87 to 13.22 | 14.28 | uA | met | trimdac, 8 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `trimdac_monotonic` | Smallest step between adjacent trim levels (monotonic trim DAC) | at least 0 | 0.3762 | 0.4001 to 0.4151 | 0.4478 | uA | met | trimdac, 8 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `trim_noise` | Trim DAC noise at full trim against the baseband's own, power ratio, 1 kHz to 4 MHz (.noise estimate) | at most 0.1 | 0.06778 | 0.06997 | 0.07665 |  | met | trimnoise, `signoff run signoff/elmtx.toml` | extracted layout |
+| `comparator_residual` | Trim comparator residual, input-referred chop difference at which CMP flips, 3 sigma with mismatch and a noise estimate | -0.25 to 0.25 | -0.1558 | -0.1127 to 0.14 | 0.1789 | mV | met | comparator, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
+| `comparator_load` | Loss at the mixer output at 2.44 GHz from the trim comparator in normal operation | at most 0.1 | 0.05279 | 0.05742 | 0.0665 | dB | met | cmpload, `signoff run signoff/elmtx.toml` | schematic |
+| `trim_residual` | Baseband differential DC error after the start-up trim, share of full-scale tone current, the larger path | -0.2 to 0.2 | -0.1243 | -0.1243 to 0.1199 | 0.1199 | % | met | trimsearch, 2 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `trim_pair_ripple` | One decision pair with the LO stopped: sampled chop difference against the states' means, in trim LSB | -0.25 to 0.25 | 0.001803 |  | 0.004275 | LSB | met | trimpair, `signoff run signoff/elmtx.toml` | extracted layout |
+| `trim_pair_decisions` | One decision pair with the LO stopped: comparator decisions against the sign of the states' means | at most 0 | 0 |  | 0 |  | met | trimpair, `signoff run signoff/elmtx.toml` | extracted layout |
+| `standby_idd` | Supply current with EN low, from a transient with the clock running | at most 1 | 0.1116 | 0.1116 | 0.1116 | uA | met | standby, `signoff run signoff/elmtx.toml` | extracted layout |
+| `standby_idd_hot` | Supply current with EN low at ff, 85 C, 1.26 V with low R and C, from a transient | at most 10 | 4.797 |  | 4.797 | uA | met | standby, `signoff run signoff/elmtx.toml` | extracted layout |
+| `ssb_typ` | Wanted sideband above image, whole chain, typical corner | at least 28 | 47.83 | 47.83 | 47.83 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `ssb` | Wanted sideband above image, whole chain, every corner | at least 28 | 40.84 | 47.83 | 48.54 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `pout` | Output power at the top gain setting, into 100 ohm after the balun | at least -3 | -2.372 | -0.8335 | 0.1588 | dBm | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `cim3` | Counter-IM3 at fLO-3fBB below the wanted line, top gain setting | at least 35 | 47.26 | 52.52 | 55.63 | dBc | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `irr` | Image rejection at 3 sigma, model from transistor mismatch benches | at least 28 | 30.04 | 32.31 to 71.1 | 71.1 | dBc | met | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `bb_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim | -3 to 3 | -1.768 | -1.418 to 1.362 | 1.646 | % | met | bbdc, 30 samples, `signoff run signoff/elmtx.toml` | extracted layout |
+| `div_phase` | Divider I/Q phase error, 3 sigma, 4.7 and 5.0 GHz input | -2 to 2 | -1.038 | -0.8987 to 0.7029 | 0.8976 | deg | met | divphase, 16 samples, `signoff run signoff/elmtx.toml` | schematic |
 | `gain_settings` | Settings in the gain table | at least 9 | 11 | 11 | 11 |  | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_span` | Gain table span, lowest to highest setting | at least 24 | 26.8 | 27.71 | 28.29 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_monotonic` | Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.805 | 1.877 | 2.115 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `gain_step_error` | Largest step error against the gain table's nominal step | at most 1 | 0.1812 | 0.1812 | 0.4669 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
-| `pdc` | Supply power at the top gain setting during the tone | at most 24 | 22.84 | 22.84 | 22.84 | mW | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_span` | Gain table span, lowest to highest setting | at least 24 | 26.78 | 27.72 | 28.31 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_monotonic` | Smallest step between adjacent settings (monotonic gain) | at least 0 | 1.83 | 1.913 | 2.128 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `gain_step_error` | Largest step error against the gain table's nominal step | at most 1 | 0.2167 | 0.2167 | 0.4829 | dB | met | gain, `signoff run signoff/elmtx.toml` | extracted layout |
+| `pdc` | Supply power at the top gain setting during the tone | at most 24 | 22.79 | 22.79 | 22.79 | mW | met | chain, `signoff run signoff/elmtx.toml` | extracted layout |
 | `div_start` | Divider start-up from the operating point to full quadrature swing | at most 10 | 0.416 | 0.832 | 0.832 | ns | met | divstart, `signoff run signoff/elmtx.toml` | schematic |
-| `model_agreement` | Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.6228 | -0.3589 | -0.1521 | dB | met | model, `signoff run signoff/elmtx.toml` | model |
-| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 24.39 | 26.64 to 63.06 | 66.04 | dBc | missed (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
-| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.972 | % | met (stretch) | model, `signoff run signoff/elmtx.toml` | model |
+| `model_agreement` | Model against transistors, output power of the tone through the baseband filter at the top gain setting | -1 to 1 | -0.5588 | -0.3196 | -0.1329 | dB | met | model, `signoff run signoff/elmtx.toml` | model |
+| `lo_leakage` | LO leakage below the wanted line at 3 sigma, before trim (model) | at least 27 | 23.97 | 25.11 to 64.2 | 64.2 | dBc | missed (stretch) | model, 16 samples, `signoff run signoff/elmtx.toml` | model |
+| `evm` | O-QPSK EVM at the worst corner (model) | at most 10 | 5.429 | 5.688 | 5.974 | % | met (stretch) | model, `signoff run signoff/elmtx.toml` | model |
 | `logic_bench` | Self-checking gain-control bench against its model, failed checks | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
 | `logic_reset` | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | met | logic, `signoff run signoff/elmtx.toml` | RTL |
-| `flow_setup_slack` | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 23.85 | 23.85 | 23.85 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
-| `flow_hold_slack` | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.2352 | 0.2352 | 0.2352 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
+| `flow_setup_slack` | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 18.35 | 18.35 | 18.35 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
+| `flow_hold_slack` | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1137 | 0.1137 | 0.1137 | ns | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
 | `flow_violations` | Routing and antenna violations after detailed routing | at most 0 | 0 | 0 | 0 |  | met | flow, `signoff run signoff/elmtx.toml` | routed layout |
-| `core_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.841 | -1.503 to 1.742 | 2.125 | % | met | bbdc, 30 samples, `signoff run signoff/bbcore.toml` | extracted layout |
+| `core_dc_error` | Baseband differential DC error at the transconductor output, share of full-scale tone current, 3 sigma, before trim, on the extracted core | -3 to 3 | -1.768 | -1.418 to 1.362 | 1.646 | % | met | bbdc, 30 samples, `signoff run signoff/bbcore.toml` | extracted layout |
 
 Notes on the table:
 
@@ -90,34 +117,34 @@ Notes on the table:
 
 ## Gain table
 
-Each setting is run as a CW carrier at constant code (gain bench). The table gives the output level against the top setting, whose own level at the balun output is -7.75 dBV at tt, -8.88 dBV at ss_hot, -8.64 dBV at ss_hot_bcs, -7.07 dBV at ss_cold, -6.95 dBV at ff_cold.
+Each setting is run as a CW carrier at constant code (gain bench). The table gives the output level against the top setting, whose own level at the balun output is -7.76 dBV at tt, -8.94 dBV at ss_hot, -8.73 dBV at ss_hot_bcs, -7.13 dBV at ss_cold, -6.96 dBV at ff_cold.
 
 | Setting | MW[2:0] | RL[1:0] | DT[1:0] | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_hot_bcs (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 000 | 11 | 01 | -27.5 | -27.71 | -26.80 | -27.77 | -27.36 | -28.29 |
-| 1 | 000 | 11 | 11 | -24 | -24.12 | -23.47 | -24.53 | -23.96 | -24.60 |
-| 2 | 000 | 10 | 11 | -21 | -21.12 | -20.56 | -21.56 | -21.02 | -21.52 |
-| 3 | 000 | 01 | 11 | -18 | -18.05 | -17.69 | -18.51 | -18.09 | -18.26 |
-| 4 | 000 | 00 | 11 | -15 | -15.02 | -15.03 | -15.49 | -15.34 | -14.81 |
-| 5 | 001 | 01 | 11 | -12.5 | -12.42 | -12.12 | -12.92 | -12.50 | -12.61 |
-| 6 | 001 | 00 | 11 | -9.5 | -9.42 | -9.48 | -9.92 | -9.77 | -9.19 |
-| 7 | 011 | 01 | 11 | -7 | -6.95 | -6.73 | -7.49 | -7.07 | -7.10 |
-| 8 | 011 | 00 | 11 | -4 | -4.06 | -4.18 | -4.58 | -4.44 | -3.83 |
-| 9 | 111 | 01 | 11 | -2 | -1.88 | -1.81 | -2.47 | -2.02 | -2.00 |
+| 0 | 000 | 11 | 01 | -27.5 | -27.72 | -26.78 | -27.72 | -27.34 | -28.31 |
+| 1 | 000 | 11 | 11 | -24 | -24.13 | -23.45 | -24.48 | -23.93 | -24.61 |
+| 2 | 000 | 10 | 11 | -21 | -21.14 | -20.55 | -21.52 | -21.00 | -21.55 |
+| 3 | 000 | 01 | 11 | -18 | -18.10 | -17.70 | -18.49 | -18.10 | -18.30 |
+| 4 | 000 | 00 | 11 | -15 | -15.10 | -15.08 | -15.50 | -15.39 | -14.89 |
+| 5 | 001 | 01 | 11 | -12.5 | -12.47 | -12.13 | -12.90 | -12.50 | -12.65 |
+| 6 | 001 | 00 | 11 | -9.5 | -9.50 | -9.53 | -9.94 | -9.82 | -9.27 |
+| 7 | 011 | 01 | 11 | -7 | -6.99 | -6.75 | -7.48 | -7.07 | -7.14 |
+| 8 | 011 | 00 | 11 | -4 | -4.13 | -4.23 | -4.60 | -4.48 | -3.91 |
+| 9 | 111 | 01 | 11 | -2 | -1.91 | -1.83 | -2.47 | -2.03 | -2.04 |
 | 10 | 111 | 00 | 11 | 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 | Step | Nominal (dB) | tt (dB) | ss_hot (dB) | ss_hot_bcs (dB) | ss_cold (dB) | ff_cold (dB) |
 |---|---|---|---|---|---|---|
 | 0 to 1 | 3.5 | 3.60 | 3.33 | 3.24 | 3.41 | 3.70 |
-| 1 to 2 | 3 | 3.00 | 2.91 | 2.97 | 2.94 | 3.08 |
-| 2 to 3 | 3 | 3.06 | 2.87 | 3.05 | 2.93 | 3.26 |
-| 3 to 4 | 3 | 3.03 | 2.66 | 3.02 | 2.75 | 3.45 |
-| 4 to 5 | 2.5 | 2.60 | 2.91 | 2.57 | 2.84 | 2.20 |
-| 5 to 6 | 3 | 3.01 | 2.64 | 3.00 | 2.72 | 3.42 |
-| 6 to 7 | 2.5 | 2.47 | 2.75 | 2.43 | 2.71 | 2.09 |
-| 7 to 8 | 3 | 2.89 | 2.55 | 2.91 | 2.63 | 3.27 |
-| 8 to 9 | 2 | 2.18 | 2.38 | 2.12 | 2.42 | 1.83 |
-| 9 to 10 | 2 | 1.88 | 1.81 | 2.47 | 2.02 | 2.00 |
+| 1 to 2 | 3 | 2.99 | 2.90 | 2.97 | 2.93 | 3.07 |
+| 2 to 3 | 3 | 3.04 | 2.85 | 3.03 | 2.90 | 3.24 |
+| 3 to 4 | 3 | 2.99 | 2.62 | 2.99 | 2.71 | 3.41 |
+| 4 to 5 | 2.5 | 2.64 | 2.95 | 2.60 | 2.88 | 2.24 |
+| 5 to 6 | 3 | 2.97 | 2.60 | 2.96 | 2.69 | 3.38 |
+| 6 to 7 | 2.5 | 2.51 | 2.78 | 2.46 | 2.75 | 2.13 |
+| 7 to 8 | 3 | 2.86 | 2.52 | 2.88 | 2.59 | 3.24 |
+| 8 to 9 | 2 | 2.22 | 2.40 | 2.13 | 2.45 | 1.87 |
+| 9 to 10 | 2 | 1.91 | 1.83 | 2.47 | 2.03 | 2.04 |
 
 ![Gain against setting at every corner](gain_by_corner.png)
 
@@ -131,6 +158,26 @@ Image rejection of the model's samples at each corner (model bench).
 
 ![Image rejection samples](irr_histogram.png)
 
+## Start-up trim and standby
+
+EN high wakes the IP. lotrim (rtl/lotrim.sv, outside the IP) holds the divider and the driver off, forces the top gain setting and runs a search of six comparator decisions on each path, with the tested path's quad chopped between two states and its code at 8 and 7 in them. It then stores the trim codes, releases the LO, the codes and the gain setting, and raises DONE about 8 us after EN. The trim DAC's levels are (m + 1/2) LSB of about 0.4 uA at the mirror input, and the search ends within half an LSB. EN low stops the clock inside the IP, opens the reference path, takes VBP to VDD and the mirror inputs, tails and quad bias to VSS.
+
+The trim's rows (trim DAC, comparator, search, decision pair, logic) and the standby rows are in the results table above. The wake time from EN to the output within 0.5 dB of its final level is measured outside the sign-off by `make cosim`, which runs one whole trim with lotrim in d_cosim (doc/wake.md).
+
+LO leakage of each model sample before and after the trim (model bench). The red line is the 33 dBc that the project's row asks at 3 sigma.
+
+![LO leakage before and after trim](lo_leakage_trim.png)
+
+The trim is found at the top setting (eight array units) and kept at every setting. Offsets average over the array units rather than scale with the width, so the trim does less at one unit, which settings 0 to 4 use. LO leakage after trim at 3 sigma (dBc, model bench), by array width:
+
+| Corner | 1 unit (settings 0 to 4) | 2 units (5, 6) | 4 units (7, 8) | 8 units (9, 10) |
+|---|---|---|---|---|
+| tt | 29.32 | 36.69 | 21.02 | 40.39 |
+| ss_hot | 29.06 | 36.09 | 38.79 | 30.47 |
+| ss_hot_bcs | 28.08 | 36.98 | 37.08 | 39.65 |
+| ss_cold | 28.26 | 35.05 | 38.69 | 40.53 |
+| ff_cold | 29.23 | 38.09 | 37.97 | 40.09 |
+
 ## Output spectrum
 
 The model's output spectrum at tt (model bench).
@@ -143,35 +190,59 @@ The model bench printed at tt (elmtx/spec/model/tt/command.log):
 
 | Figure | Value |
 |---|---|
-| pout_dbm | -1.491 |
-| lo_leakage_dbc | 57.53 |
-| cim3_dbc | 55.03 |
-| tone_ua | 985.4 |
-| tone_image_dbc | 48.05 |
-| irr_dbc | 67.97 |
-| iq_gain_error_pct | -0.06105 |
-| iq_phase_error_deg | 0.0295 |
-| mixer_gain_error_pct | -0.07228 |
-| mixer_phase_error_deg | 0.01922 |
+| pout_dbm | -1.451 |
+| lo_leakage_dbc | 57.34 |
+| cim3_dbc | 55.05 |
+| tone_ua | 982.7 |
+| tone_image_dbc | 48 |
+| irr_dbc | 68.09 |
+| iq_gain_error_pct | -0.06068 |
+| iq_phase_error_deg | 0.0288 |
+| mixer_gain_error_pct | -0.07191 |
+| mixer_phase_error_deg | 0.01852 |
 | fit_poles | 2 |
-| cw_chain_dbm | -0.8181 |
-| tone_model_dbm | -1.49 |
-| tone_transistor_dbm | -1.502 |
-| tone_error_db | 0.01253 |
-| cw_model_dbm | -1.19 |
-| cw_error_db | -0.3715 |
-| pout_error_db | -0.3589 |
+| trim_code_i | 32 |
+| trim_lsb_i_ua | 3.171 |
+| trim_code0_step_i_lsb | 0.9043 |
+| trim_offset_i_lsb | 0.04406 |
+| trim_left_i_lsb | -0.4559 |
+| trim_residual_i_mv | 0 |
+| trim_code_q | 0 |
+| trim_lsb_q_ua | 3.162 |
+| trim_code0_step_q_lsb | 1.084 |
+| trim_offset_q_lsb | -0.04419 |
+| trim_left_q_lsb | 0.4558 |
+| trim_residual_q_mv | 0 |
+| trim_load_ohm | 184.7 |
+| lo_leakage_w1_dbc | 57.59 |
+| lo_leakage_trimmed_w1_dbc | 51.78 |
+| lo_leakage_w2_dbc | 57.55 |
+| lo_leakage_trimmed_w2_dbc | 51.73 |
+| lo_leakage_w4_dbc | 57.42 |
+| lo_leakage_trimmed_w4_dbc | 51.6 |
+| lo_leakage_w8_dbc | 57.34 |
+| lo_leakage_trimmed_w8_dbc | 52.12 |
+| evm_untrimmed_pct | 5.688 |
+| evm_trimmed_pct | 5.693 |
+| lo_leakage_trimmed_dbc | 52.12 |
+| cw_chain_dbm | -0.8168 |
+| tone_model_dbm | -1.45 |
+| tone_transistor_dbm | -1.462 |
+| tone_error_db | 0.01221 |
+| cw_model_dbm | -1.149 |
+| cw_error_db | -0.3319 |
+| pout_error_db | -0.3196 |
 | filter_loss_w0_db | 0.05313 |
 | filter_loss_w1_db | 0.09951 |
 | filter_loss_w3_db | 0.2289 |
 | filter_loss_w7_db | 0.6306 |
 | evm_pct | 5.688 |
 | evm_signal_pct | 5.688 |
-| evm_noise_pct | 0.009722 |
-| noise_i_pa_rthz | 70.04 |
-| noise_q_pa_rthz | 70.04 |
+| evm_noise_pct | 0.009741 |
+| noise_i_pa_rthz | 70 |
+| noise_q_pa_rthz | 70 |
 
-Without mismatch, the chain bench puts the LO line 55.83 to 76.89 dBc below the wanted line over 5 corners. This is no figure of the lo_leakage row, which needs the model's mismatch samples.
+Without mismatch, the chain bench puts the LO line 48.59 to 52.93 dBc below the wanted line over 5 corners. This is no figure of the lo_leakage row, which needs the model's mismatch samples.
 
 ## Layout and area
 
@@ -187,9 +258,12 @@ The drawn core (bbcore) covers 81,024 um2, from `signoff run signoff/bbcore.toml
 | mixer | 12,000 | nine capacitors of 20 to 30 um a side (5,200 um2), eight quad devices and the load legs with their switches |
 | dac4, two | 5,000 | 19 current-source units of 6u/3u and four latches in each DAC |
 | bias | 1,000 | five mirror devices of 10 to 30 um width |
+| trimdac, two | 3,000 | 31.5 fingers of 1u/14u and the steering switches in each trim DAC |
+| comparator | 16,000 | two 68 um sampling capacitors (9,250 um2), six smaller ones and four amplifier stages |
+| ckgate | 50 | a NAND gate and an inverter |
 | wiring between blocks | 50,000 | about a fifth of the sum, for the LO, baseband and RF routes and the supply grid |
-| chain, estimate | 296,024 | 0.30 mm2 |
+| chain, estimate | 315,074 | 0.32 mm2 |
 
 ## Run
 
-These inputs of the runs differ from the files now in the tree: build/bbcore/bbcore.gds.
+These inputs of the runs differ from the files now in the tree: bench/standby.spice, build/bbcore/bbcore.gds.
