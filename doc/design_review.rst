@@ -247,7 +247,7 @@ the results column says otherwise.
      - fatal, trim
      - Four quad gate bias nodes, each taken to VDD or VSS from its own hold pin; the other path's quad and code held static. The 7/8 pattern with its phase inverted with the chop was built first and still left 3.1 LSB in the comparator's difference at tt, because its input network filters the ripple differently while zeroing and while comparing. The tested path now holds code 8 through state A and 7 through state B, which reads the same mean with no ripple (Start-up trim and standby design failures)
      - trimpair (one decision pair as a transient with the LO stopped) at ss_hot and ff_cold, rows trim_pair_ripple and trim_pair_decisions
-     - In the sign-off run of this change the sampled difference lies 0.0018 LSB (ff_cold) and 0.0043 LSB (ss_hot) from the states' means, with 1.15 and 1.17 mV a trim LSB, and both decisions are right at both corners. The clock-rate pattern read -3.1 LSB at tt in the same bench
+     - In the sign-off run of this change the sampled difference lies 0.0018 LSB (ff_cold) and 0.0043 LSB (ss_hot) from the states' means, with 1.15 and 1.17 mV a trim LSB, and both decisions are right at both corners. The clock-rate pattern read -3.1 LSB at tt in an earlier version of the same bench, not kept
    * - T2
      - The 40 dBc target cannot close on the row's statistic, because the mixer's own feedthrough alone scales to 38.5 dBc at ss_hot; the trim DAC's range was sized from a misread
      - serious, lo_leakage

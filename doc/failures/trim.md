@@ -8,7 +8,8 @@ cause and fix. The trim DAC's, comparator's and lotrim's own failures are in the
 
 The first lotrim drove the tested path's codes 7 and 8 on alternate clock cycles, with the phase
 inverted in state B, so that the 16 MHz ripple would cancel in the difference of two synchronous
-samples. The decision-pair bench (bench/trimpair.spice at tt) showed about 10 mV of ripple at MOP
+samples. A first version of the decision-pair bench (bench/trimpair.spice with that pattern, at tt,
+a version that was not kept, so its figures are not reproducible from the tree) showed about 10 mV of ripple at MOP
 and MON at both sampling instants, and the difference of the comparator's two samples came out
 3.1 trim LSB off the difference of the two states' means. The comparator sees MOP and MON through
 its input switches and 7 pF sampling capacitors. While AZ is high the capacitors' far plates sit on
@@ -54,7 +55,8 @@ searched with the I path's pins. The counter is now `path_index`.
 
 ## Bias loop held itself on in standby
 
-The first standby run read 6.3 uA at tt, all of it in the bias block. With the reference path open,
+The first standby run (a bias block that was not kept) read 6.3 uA at tt, all of it in the bias
+block. With the reference path open,
 SENSE settled at 0.24 V on leakage, which let XME pull FEED to 0.83 V, and every PMOS copy of FEED
 then sourced a few uA. FEED and IBP are now pulled to VDD and SENSE to VSS while EN is low, and the
 standby current at tt fell to 0.39 uA.
@@ -64,7 +66,8 @@ standby current at tt fell to 0.39 uA.
 At ff, 85 C and 1.26 V with low R and C the first standby run read 18.7 uA against 10 uA. The divider
 drew 9.4 uA and the driver 7.7 uA, the subthreshold current of their wide tails at zero gate voltage
 (2 x 360 um in the divider buffers, 1.2 mm in the driver) with the rest of each stack on. The driver
-now holds its pair's gates at VSS while EN is low, which took the run to 12.1 uA, and the divider's
+now holds its pair's gates at VSS while EN is low, which took the run to 12.1 uA in a copy of the
+tree that was not kept, and the divider's
 latch and buffer loads hang from an 800 um PMOS header that EN switches off. The standby bench then
 reads 4.8 uA at ff, 85 C and 0.11 uA at tt. The header drops about 9 mV in operation, which moves
 only the common mode of the divider's AC-coupled outputs.
