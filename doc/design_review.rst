@@ -276,5 +276,5 @@ the results column says otherwise.
 Runs not done
 -------------
 
-- The chain ran at one crossing only (ff, 85 C, 1.14 V, on the schematic core).
+- The chain was not run at slow transistors, -40 C and 1.26 V (Crossings).
 - The driver was not run with mismatch.

@@ -690,7 +690,10 @@ def write(signoff, out, readme):
         f"- Supply {number(min(supply))} to {number(max(supply))} V, temperature {number(min(temperature))} to "
         f"{number(max(temperature))} C.",
         "- Reference current 50 uA into IREF.",
-        "- LO 4.8 GHz sine, 0 dBm available from each 50 ohm side, in antiphase.",
+        "- LO 4.8 GHz sine, 0 dBm available from each 50 ohm side, balanced: equal amplitudes in exact antiphase. "
+        "The divider's I/Q phase figures hold only for a balanced LO. "
+        "Each divider latch's clock device is driven from one side alone, so amplitude imbalance or skew "
+        "between LOP and LON adds I/Q phase error that the sign-off does not cover.",
         "- Codes at 32 MS/s on the rising CK edge.",
         "- Load 100 ohm through a lumped balun with Q = 10 inductors (bench/balun.spice, not part of the IP).",
         "",

@@ -78,9 +78,11 @@ the extracted layout in every elmtx bench that holds it, and the other blocks ar
 estimated wire loads. For that reason signoff labels every elmtx row "on the schematic", and the
 Source column says which netlist each figure comes from.
 
-Output power holds at every corner with at least 0.63 dB of margin, but with less than the 1 dB
-that we aim for at ss_hot and ss_hot_bcs. The start-up trim takes the model's LO leakage at the top
-setting from 24.0 to 31.1 dBc before trim to 30.5 to 40.5 dBc after it, at 3 sigma. The row after
+Output power holds at every sign-off corner with at least 0.63 dB of margin, but with less than
+the 1 dB that we aim for at ss_hot and ss_hot_bcs. It misses -3 dBm at a crossing outside the
+sign-off corners, fast transistors at 85 C and 1.14 V with high R and C, and has almost no margin
+there with typical R and C (doc/crossings.md). The start-up trim takes the model's LO leakage at
+the top setting from 24.0 to 31.1 dBc before trim to 30.5 to 40.5 dBc after it, at 3 sigma. The row after
 trim misses its 33 dBc at ss_hot, although every sample there lies at 46.9 dBc or above, because
 the row's statistic is pulled down by its two best samples. At one array unit (settings 0 to 4) the
 trim gains little, and the datasheet gives the figures by width. With the logic in the loop

@@ -48,10 +48,22 @@ drops more with the fast array's current. The quads then run close to triode at 
 trough and the last load step adds swing that they cannot carry. This is not mended. It is listed
 in signoff/pending (gain_top_step_crossing) and noted in Mixer and chain design failures.
 
-## Chain at a crossing
+## Chain at the crossings
 
 The chain ran once at ff, 85 C, 1.14 V with low R and C (the ff_hot_lv crossing), on the schematic
 core: `signoff sim signoff/elmtx.toml chain --corner ff_cold --at temp=85 --at vdd=1.14`. It read
 -2.39 dBm of output power, 53.4 dBc of counter-IM3 and 48.1 dBc of sideband suppression, so the
-output power row holds there with 0.61 dB to spare. The chain was not run at the other crossings;
-the gain bench's CW run at setting 10 is the nearest figure for output power there.
+output power row holds there with 0.61 dB to spare.
+
+At the same transistors, temperature and supply with high R and C, output power fails: it misses
+-3 dBm, while counter-IM3 holds. With typical R and C there it has almost no margin. These come
+from a run of the chain outside the project's targets, at the top gain setting with the
+specification's 4 MHz tone from the code table at 32 MS/s, the LO at 0 dBm a side through 50 ohm,
+the balun into 100 ohm, the extracted core and a 50 uA reference; its figures are not quoted here.
+The driver's tail current is lowest at this point, because half of it is set across a replica
+rppd, and the high-R mixer load leaves the quads the least headroom at 1.14 V. The miss is not
+mended. The specification lets a miss at a crossing be listed, and signoff/pending lists it
+(chain_crossings).
+
+The chain was not run at slow transistors, -40 C and 1.26 V; the gain bench's CW run at setting 10
+is the nearest figure for output power there.

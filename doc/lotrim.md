@@ -112,8 +112,8 @@ separately that CMP is known at every read.
 - If EN falls at the very edge that stores the codes, the stored codes can mix the old and the new
   result. This is harmless because the IP is then in standby, and the next start replaces them
   before DONE.
-- With every input unknown under reset no output is unknown, and after release only DI and DQ
-  carry unknown inputs through, outside the search.
+- Under reset every output but DI and DQ is known. DI and DQ pass DI_IN and DQ_IN whenever TRIM
+  is low, under reset too.
 
 ## Verification
 
